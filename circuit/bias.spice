@@ -1,0 +1,93 @@
+.subckt bias iref en vbn vbnc vbnb vbp vcm pd pdb vdd vss
+
+* enable buffer
+xenn pd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the en pin
+xenp pd en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in power-down, so its leakage does not count
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A pfet that is off in power-down is never drawn at l=0.15, which leaks about 50 nA/um at ff and 85 C against under 1 pA/um at l=0.35.
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference input
+xiswitch iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ body effect leaves 0.15 V of drive at ss, w=2 lifted the pin to 1.6 V
+xrefc nref vcasn nrefc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same finger and density as the reference
+xref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA at 4 uA/um, unit finger of the nmos mirror
+
+* cascode gate bias
+* The reference and line diodes sit at the drain voltage of a tail (about 0.45 V) rather than at their own gate voltage, which would cost 4% of current.
+xrcastop vdd vcasn vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 3 uA, rising with vdd so the drain voltage follows the tails
+xcasdiode vcasn vcasn ncasr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode gate-source voltage, body at the same source level
+xrcas ncasr ncass vss sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm sets the mirror drains to 0.39, 0.45 and 0.51 V at ss, tt, ff
+xcasswitch ncass pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sinks for the pmos diodes
+xsinkp nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA into the vbp diode
+xsinkpc vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkm nsinkm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the pmos master
+xsinkmc vpm vcasn nsinkm vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* vbp diode
+xdiodep ndiodep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA/um, a 20 um finger runs within 1.1% of the 40 um loads
+* The cascode gate is vss because the pfet needs 1.2 to 1.35 V of gate drive at 2 uA/um. A fourfold width keeps the diode at 0.39 to 0.71 V source-drain.
+xdiodepc vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pmos master
+xmaster nmaster vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, enough to pull vpm down in 20 ns
+xmasterc vpm vss nmaster vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the width, as on every pmos cascode of this mirror
+
+* vbn line
+xsourcen nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA, slews the tail gates in about 30 ns
+xsourcenc vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdioden ndioden vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA/um on a 10 um finger, within 1.4% of a 26 um tail
+xdiodenc vbn vcasn ndioden vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vbnb line
+xsourceb nsourceb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 30 uA, its own diode keeps sampling kick off vbn
+xsourcebc vbnb vss nsourceb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodeb ndiodeb vbnb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ widest finger the budget allows
+xdiodebc vbnb vcasn ndiodeb vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* vbnc line
+* The cmfb tails draw no gate current, so vbnc is vbn behind a resistor that keeps their kick off the transconductor tails.
+xrfilterc vbn vbnc vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, 5 ns with the cmfb tail gates
+
+* vbp slew boost
+* Without it vbp takes 160 ns at ss, because the 40 uA sink alone must move 7 pF by 1.3 V. A replica of the loads ends the boost once it conducts.
+xdetect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at 0.85 uA/um, below the final 2 uA/um
+xdetsink detect nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA
+xnorp1 nnor detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp2 boost pd nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorn1 boost detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnorn2 boost pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xboost vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ a few hundred uA, long so the current spreads less over corners
+
+* common-mode reference
+xdivswitch ndivtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on-resistance under 1% of the upper leg
+xrtop1 ndivtop nd1 vss sky130_fd_pr__res_high_po_0p35 l=8 $ 5 of 14 equal units give the 0.64 ratio, about 14 uA
+xrtop2 nd1 nd2 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrtop3 nd2 nd3 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrtop4 nd3 nd4 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrtop5 nd4 vcm vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot1 vcm nd6 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot2 nd6 nd7 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot3 nd7 nd8 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot4 nd8 nd9 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot5 nd9 nd10 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot6 nd10 nd11 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot7 nd11 nd12 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot8 nd12 nd13 vss sky130_fd_pr__res_high_po_0p35 l=8
+xrbot9 nd13 vss vss sky130_fd_pr__res_high_po_0p35 l=8
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF with 29 kohm, 15 ns, settles in 90 ns at ss
+
+* power-down clamps
+xclampref nref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the inside of the iref switch
+xclampn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampb vbnb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampdet detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the boost for the next wake
+xclampp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ returns 7 pF to vdd within tens of ns
+xclampm vpm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vcasn is held at vdd, not vss, so the cascodes conduct as soon as iref arrives and the reference cannot lift the pin.
+xclampcas vcasn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends

@@ -1,0 +1,78 @@
+"""make char: the unit transconductor and the blocks around it at one corner, written to build/char/CORNER.csv.
+
+It runs as the sign-off tool's command bench, so it simulates the very netlist and models that sign-off does.
+"""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .ngspice import read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ["benches/char_ota.sp", "benches/char_blocks.sp"]
+UNITS = {
+    "gm": "S", "gout": "S", "a0": "1", "tau2": "s", "cout": "F", "cin": "F", "inoise": "A/rtHz", "inoise_flicker": "A/rtHz",
+    "hd3_unit": "dBc", "idd_unit": "A", "cmfb_gsense": "S", "cmfb_csense": "F", "buffer_cin": "F", "buffer_gain": "1",
+    "buffer_pole": "Hz", "mim_area": "F/um2", "mim_perimeter": "F/um", "switch_ron_width": "ohm um",
+    "trim_off_per_switch_width": "F/um",
+}
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed", re.I | re.M)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def simulate(deck, header, netlist, folder):
+    body = (ROOT / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    name = Path(deck).stem
+    path = folder / f"{name}.sp"
+    # the netlist comes first, since ngspice keeps the first definition of a subcircuit
+    path.write_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}\n.include {header}\n.include {netlist}\n{body}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or (found := ERROR.search(log)):
+        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise CharacterisationError(f"{deck}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+    return read_figures(log)
+
+
+def write_table(path, figures):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["name", "value", "unit"])
+        for name, unit in UNITS.items():
+            table.writerow([name, f"{figures[name]:.6g}", unit])
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this through make char CORNER=NAME", file=sys.stderr)
+        return 1
+    figures = {}
+    try:
+        for deck in DECKS:
+            figures |= simulate(deck, header, netlist, folder)
+        if absent := [name for name in UNITS if name not in figures or not math.isfinite(figures[name])]:
+            raise CharacterisationError(f"no value for {', '.join(absent)}")
+    except CharacterisationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_table(ROOT / "build" / "char" / f"{corner}.csv", figures)
+    for name in UNITS:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

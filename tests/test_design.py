@@ -1,0 +1,75 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from fleet_biquad import design
+from fleet_biquad.model import MULTIPLES
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def char():
+    return design.read_characterisation(CASES / "char_example.csv")
+
+
+@pytest.fixture(scope="module")
+def result(char):
+    return design.design(char)
+
+
+def test_gain_is_the_closed_form(char, result):
+    _, report = result
+    circuit = report["circuit"]
+    gm = {name: count * char["gm"] for name, count in MULTIPLES.items()}
+    loss = {node: circuit.nodes[node].conductance for node in (1, 2, 3)}
+    biquad = gm["gm01"] * gm["gm12"] / ((gm["gm11"] + loss[1]) * (gm["gm22"] + loss[2]) + gm["gm12"] * gm["gm21"])
+    first = gm["gm03"] / (gm["gm33"] + loss[3])
+    assert circuit.dc_gain() == pytest.approx(biquad * first * char["buffer_gain"], rel=1e-6)
+    assert biquad * first < 8 / 7
+
+
+def test_design_code_sits_on_the_cutoff(result):
+    _, report = result
+    cutoffs = design.predicted_cutoffs(report["circuit"])
+    assert cutoffs[design.DESIGN_CODE] == pytest.approx(design.CUTOFF, rel=0.01)
+    assert all(numpy.diff(cutoffs) < 0)
+    assert cutoffs[0] / design.CUTOFF > 1.30 and cutoffs[7] / design.CUTOFF < 0.76
+
+
+def test_losses_leave_enough_q(result):
+    _, report = result
+    assert report["best_q"] > design.LEAST_REACHABLE_Q
+
+
+def test_node_1_carries_eight_outputs():
+    outputs, inputs = design.node_counts()
+    assert outputs == {1: 8, 2: 3, 3: 2}
+    assert inputs == {1: 3, 2: 5, 3: 1}
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no characterisation"):
+        design.read_characterisation(tmp_path / "tt.csv")
+
+
+def test_table_without_a_row_fails(tmp_path):
+    lines = (CASES / "char_example.csv").read_text().splitlines()
+    (tmp_path / "tt.csv").write_text("\n".join(line for line in lines if not line.startswith("tau2")) + "\n")
+    with pytest.raises(design.DesignError, match="tau2"):
+        design.read_characterisation(tmp_path / "tt.csv")
+
+
+def test_garbled_table_fails(tmp_path):
+    text = (CASES / "char_example.csv").read_text().replace("3.2e-4", "3.2e-4x")
+    (tmp_path / "tt.csv").write_text(text)
+    with pytest.raises(design.DesignError, match="no number"):
+        design.read_characterisation(tmp_path / "tt.csv")
+
+
+def test_square_capacitor_inverts_the_model(char):
+    side = design.square_capacitor(0.8e-12, char)
+    assert design.mim(side, char) == pytest.approx(0.8e-12, rel=2e-3)
+    assert math.isclose(side, round(side / design.GRID) * design.GRID)
