@@ -17,8 +17,8 @@ option numdgt=12
 * the input is scaled from a short AC run so that the output is 300 mVppd differential
 ac lin 1 20e6 20e6
 let gain = mag(v(outp) - v(outn))
-let amplitude = 0.075/gain[0]
-alterparam amplitude = $&amplitude
+let scaled = 0.075/gain
+alterparam amplitude = $&scaled
 reset
 tran 20p 400n 0 20p
 wrdata hd3.txt v(outp) v(outn) i(vdd)

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-noise v(outp,outn) vsource_p dec 20 1e3 2e8
+noise v(outp,outn) vsource_p dec 20 1e3 1e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

@@ -5,7 +5,9 @@ vsource_p source_p 0 dc 1.1
 vsource_n source_n 0 dc 1.1
 ven en_source 0 0
 ren en_source en 200
-vclock clock 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
+* The ADC sleeps with the receiver, so its clock is stopped. A running clock pumps about 0.7 uA
+* through the sampling switches into the outputs, which would hide the macro's own current.
+vclock clock 0 0
 
 .control
 set num_threads=1

@@ -7,8 +7,6 @@ xfollower1 vdd in out out sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64
 xfollower2 vdd in out out sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfollower3 vdd in out out sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfollower4 vdd in out out sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* isolated p-well junction to the deep n-well, which sits at vdd
-xwell out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50
 
 * sink
 * 75 um at 4 uA/um gives 300 uA, which puts the output pole near 930 MHz into 0.5 pF and the switch

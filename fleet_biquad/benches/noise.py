@@ -6,7 +6,7 @@ LOW, HIGH = 1e3, 200e6
 
 
 def figures(folder):
-    table = read_table(folder / "noise.txt", scale_end=HIGH)
+    table = read_table(folder / "noise.txt", scale_end=1e9)
     density = table["onoise_spectrum"]
     return {
         "noise_uvrms": 1e6 * measure.integrated_noise(table["frequency"], density, LOW, HIGH),
