@@ -10,7 +10,8 @@ vclock clock 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
 .control
 set num_threads=1
 tran 100p 300n 0 100p
-meas tran output avg v(outp,outn) from=200n to=300n
+let difference = v(outp) - v(outn)
+meas tran output avg difference from=200n to=300n
 let offset_mv = output*1000
 print offset_mv
 .endc
