@@ -28,7 +28,7 @@ A finding whose run is not built yet names the row of ``signoff/pending`` that s
      - high
      - The follower sits in an isolated p-well with its body tied to its source. ``make design`` prints the
        DC gain predicted from the characterised conductances and the buffer's gain.
-     - wake bench ``gain_db`` at every corner; ``tests/test_poles.py`` checks the model's DC path.
+     - wake bench ``gain_db`` at every corner; ``tests/test_design.py`` checks the design's gain against the closed form.
    * - R3
      - Grounded trim capacitors set the common-mode load, 0.3 pF at code 0 and 3 pF at code 7 on node 1,
        so one end of the trim range loses the CMFB phase margin.

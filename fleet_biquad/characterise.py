@@ -21,7 +21,7 @@ UNITS = {
     "buffer_pole": "Hz", "mim_area": "F/um2", "mim_perimeter": "F/um", "switch_ron_width": "ohm um",
     "trim_off_per_switch_width": "F/um",
 }
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed", re.I | re.M)
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|^\s*\.?meas\w*\b.*\bfailed", re.I | re.M)
 
 
 class CharacterisationError(Exception):

@@ -1,3 +1,5 @@
+import numpy
+
 from .. import measure
 from ..ngspice import read_table
 from .common import main
@@ -10,7 +12,7 @@ def figures(folder):
     density = table["onoise_spectrum"]
     return {
         "noise_uvrms": 1e6 * measure.integrated_noise(table["frequency"], density, LOW, HIGH),
-        "density_10mhz_nv": 1e9 * float(measure.numpy.interp(10e6, table["frequency"], density)),
+        "density_10mhz_nv": 1e9 * float(numpy.interp(10e6, table["frequency"], density)),
     }
 
 
