@@ -83,3 +83,8 @@ Local parameters
 First-order solve
    The root search for C3 started at 10 fF, where omega_c tau2 exceeds one and omega_cni has no value. It now
    starts at 100 fF.
+
+Operating point at tt and -40 C
+   At tt and -40 C the ac bench's operating point converges only through ngspice's transient fallback, after
+   gmin and source stepping fail. The node voltages that it finds follow the other temperatures (node 1 at
+   1.172 V against 1.170 V at 27 C and 1.168 V at 85 C), so the figures were kept, and sign-off notes the fallback.
