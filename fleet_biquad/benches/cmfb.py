@@ -13,16 +13,14 @@ def loop_gain(voltage, current):
 
 
 def figures(folder):
-    found, margins = {}, []
+    found = {}
     for code in CODES:
         voltage = read_table(folder / f"voltage_code_{code}", scale_end=STOP)
         current = read_table(folder / f"current_code_{code}", scale_end=STOP)
         for node in NODES:
             gain = loop_gain(voltage[f"tv{node}"], current[f"ti{node}"])
-            margin = measure.phase_margin(voltage["frequency"], gain)
-            found[f"margin_node{node}_code{code}_deg"] = margin
-            margins.append(margin)
-    for margin in margins:
+            found[f"margin_node{node}_code{code}_deg"] = measure.phase_margin(voltage["frequency"], gain)
+    for margin in found.values():
         print(f"phase_margin_deg = {margin:.6g}")
     return found
 
