@@ -21,6 +21,11 @@ SWITCH_POLE_RATIO = 50  # switch pole of each bit over the cutoff
 SWITCH_MARGIN = 1.25
 WIRE_CAPACITANCE = 20e-15  # per side of each integrating node, estimated from the floor plan
 GRID = 0.01  # um, capacitor sizes are rounded to this
+# Fixed-code cutoff of the two extreme corners over the typical one, as Gm over MIM area per unit of
+# make char at ss_1v71_m40 and 85 C and at ff_1v89_85 and -40 C. The trim range is centred on them.
+SPREAD_SLOW = 0.777
+SPREAD_FAST = 1.357
+LIMITS = (94e6, 106e6)
 
 
 class DesignError(Exception):
@@ -165,8 +170,9 @@ def mim(side, char):
     return char["mim_area"] * side**2 + char["mim_perimeter"] * 4 * side
 
 
-def design(char):
-    omega = 2 * math.pi * CUTOFF
+def design(char, target=CUTOFF):
+    """Sizes that put the typical cutoff at the design code on target."""
+    omega = 2 * math.pi * target
     c1, c2 = solve_biquad(char, omega)
     c3 = solve_first_order(char, first_order_target(char, omega))
     totals = {1: c1, 2: c2, 3: c3}
@@ -186,6 +192,35 @@ def design(char):
     report["totals"] = totals
     report["circuit"] = circuit
     return sizes, report
+
+
+def centred(char):
+    """The design whose code 0 at the slow extreme and code 7 at the fast extreme sit equally far from the cutoff.
+
+    Re-centring keeps every ratio of the design, so the target converges in a few rounds.
+    """
+    target = CUTOFF
+    for _ in range(8):
+        sizes, report = design(char, target)
+        cutoffs = predicted_cutoffs(report["circuit"])
+        centre = math.sqrt(cutoffs[0] * SPREAD_SLOW * cutoffs[-1] * SPREAD_FAST)
+        if abs(centre / CUTOFF - 1) < 2e-4:
+            report["target"], report["cutoffs"] = target, cutoffs
+            return sizes, report
+        target *= CUTOFF / centre
+    raise DesignError("the trim range does not settle on the corner spread")
+
+
+def trim_margins(cutoffs):
+    """Where the extreme corners land at the end codes, the largest half-step, and the design code's neighbours."""
+    steps = [cutoffs[code] / cutoffs[code + 1] for code in range(len(cutoffs) - 1)]
+    return {
+        "range": cutoffs[0] / cutoffs[-1],
+        "spread": SPREAD_FAST / SPREAD_SLOW,
+        "slow_end": cutoffs[0] * SPREAD_SLOW,
+        "fast_end": cutoffs[-1] * SPREAD_FAST,
+        "half_step": math.sqrt(max(steps)) - 1,
+    }
 
 
 def predicted_cutoffs(circuit):
@@ -212,7 +247,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         char = read_characterisation(args.characterisation)
-        sizes, report = design(char)
+        sizes, report = centred(char)
     except DesignError as error:
         print(f"make design: {error}", file=sys.stderr)
         return 1
@@ -232,8 +267,17 @@ def main(argv=None):
               f"| {circuit.nodes[node].trim.unit_capacitance * 1e15:.1f} | {sizes[f'trim{node}_switch_w']:.2f} |")
     gain = circuit.dc_gain()
     print(f"predicted DC gain {20 * math.log10(gain):+.2f} dB, finite A0 and the buffer's gain {char['buffer_gain']:.3f} included")
-    cutoffs = predicted_cutoffs(circuit)
+    cutoffs = report["cutoffs"]
     print("predicted f-3dB by code (MHz): " + " ".join(f"{code}:{value / 1e6:.1f}" for code, value in enumerate(cutoffs)))
+    nearest = min(range(len(cutoffs)), key=lambda code: abs(cutoffs[code] - CUTOFF))
+    if nearest != DESIGN_CODE:
+        print(f"make design: code {nearest}, not the design code {DESIGN_CODE}, sits nearest the cutoff", file=sys.stderr)
+        return 1
+    margins = trim_margins(cutoffs)
+    print(f"corner spread assumed {margins['spread']:.3f} (slow {SPREAD_SLOW}, fast {SPREAD_FAST}), trim range {margins['range']:.3f}, "
+          f"largest half-step {100 * margins['half_step']:.1f} %")
+    print(f"slow extreme at code 0 {margins['slow_end'] / 1e6:.1f} MHz, fast extreme at code 7 {margins['fast_end'] / 1e6:.1f} MHz, "
+          f"limits {LIMITS[0] / 1e6:.0f} to {LIMITS[1] / 1e6:.0f} MHz")
     frequency = numpy.geomspace(1e6, 1e9, 1201)
     response = circuit.response(frequency, DESIGN_CODE)
     deviation = measure.butterworth_deviation(frequency, response, cutoffs[DESIGN_CODE])

@@ -73,3 +73,18 @@ def test_square_capacitor_inverts_the_model(char):
     side = design.square_capacitor(0.8e-12, char)
     assert design.mim(side, char) == pytest.approx(0.8e-12, rel=2e-3)
     assert math.isclose(side, round(side / design.GRID) * design.GRID)
+
+
+def test_trim_range_is_centred_on_the_corner_spread(char):
+    _, report = design.centred(char)
+    margins = design.trim_margins(report["cutoffs"])
+    assert math.sqrt(margins["slow_end"] * margins["fast_end"]) == pytest.approx(design.CUTOFF, rel=1e-3)
+    assert margins["slow_end"] / design.CUTOFF == pytest.approx(math.sqrt(margins["range"] / margins["spread"]), rel=1e-3)
+
+
+def test_half_step_is_the_largest_step_either_way_round():
+    rising = [8.0, 7.0, 6.0, 5.0, 4.0, 3.0, 2.0, 1.6]
+    falling = [8.0, 4.0, 3.5, 3.0, 2.5, 2.0, 1.5, 1.0]
+    assert design.trim_margins(rising)["half_step"] == pytest.approx(math.sqrt(1.5) - 1)
+    assert design.trim_margins(falling)["half_step"] == pytest.approx(math.sqrt(2) - 1)
+    assert design.trim_margins(falling)["range"] == pytest.approx(8)
