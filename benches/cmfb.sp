@@ -2,6 +2,9 @@ fleet-biquad common-mode loop gain of each integrating node at trim codes 0 and 
 .include ../circuit/filter.spice
 * Each node is built from the filter's own cells with the loop broken at its CMFB output. Units whose
 * other terminals sit on another node see that node held at the reference, as its own CMFB holds it.
+* A servo in series with each break holds the node's common mode on the reference at DC and is open from
+* far below the band, so a loop of the wrong polarity is still measured at its intended operating point
+* rather than latched at a rail.
 vdd vdd 0 {vdd}
 vphy phy 0 1.8
 iphy mirror 0 20u
@@ -38,7 +41,11 @@ xcmfb1 n1p n1n vcm1 vbnc1 vcmfb1 pd1 pdb1 vdd 0 cmfb
 cwire_n1p n1p 0 {wire_node}
 cwire_n1n n1n 0 {wire_node}
 * loop break between the CMFB output and the loads it drives
-vprobe1 load1 vcmfb1 dc 0 ac 0
+vprobe1 load1 held1 dc 0 ac 0
+eservo1 held1 vcmfb1 servo1 0 1
+bservo1 0 servo1 i=1e-3*((v(n1p)+v(n1n))/2-v(vcm1))
+rservo1 servo1 0 1e12
+cservo1 servo1 0 1
 iprobe1 0 vcmfb1 dc 0 ac 0
 xheld_cmfb1 hold1 hold1 vcm1 vbnc1 vcmfb_held1 pd1 pdb1 vdd 0 cmfb
 
@@ -60,7 +67,11 @@ xcmfb2 n2p n2n vcm2 vbnc2 vcmfb2 pd2 pdb2 vdd 0 cmfb
 cwire_n2p n2p 0 {wire_node}
 cwire_n2n n2n 0 {wire_node}
 * loop break between the CMFB output and the loads it drives
-vprobe2 load2 vcmfb2 dc 0 ac 0
+vprobe2 load2 held2 dc 0 ac 0
+eservo2 held2 vcmfb2 servo2 0 1
+bservo2 0 servo2 i=1e-3*((v(n2p)+v(n2n))/2-v(vcm2))
+rservo2 servo2 0 1e12
+cservo2 servo2 0 1
 iprobe2 0 vcmfb2 dc 0 ac 0
 xheld_cmfb2 hold2 hold2 vcm2 vbnc2 vcmfb_held2 pd2 pdb2 vdd 0 cmfb
 
@@ -77,7 +88,11 @@ xcmfb3 n3p n3n vcm3 vbnc3 vcmfb3 pd3 pdb3 vdd 0 cmfb
 cwire_n3p n3p 0 {wire_node}
 cwire_n3n n3n 0 {wire_node}
 * loop break between the CMFB output and the loads it drives
-vprobe3 load3 vcmfb3 dc 0 ac 0
+vprobe3 load3 held3 dc 0 ac 0
+eservo3 held3 vcmfb3 servo3 0 1
+bservo3 0 servo3 i=1e-3*((v(n3p)+v(n3n))/2-v(vcm3))
+rservo3 servo3 0 1e12
+cservo3 servo3 0 1
 iprobe3 0 vcmfb3 dc 0 ac 0
 xbufferp n3p outp vbnb3 vdd 0 buffer
 xbuffern n3n outn vbnb3 vdd 0 buffer
