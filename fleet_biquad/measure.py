@@ -1,6 +1,8 @@
 import numpy
 
 HALF_POWER_DB = 20 * numpy.log10(numpy.sqrt(0.5))
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 
 
 class MeasureError(Exception):
@@ -85,10 +87,21 @@ def integrated_noise(frequency, density, low, high):
     return float(numpy.sqrt(numpy.trapezoid(power, grid)))
 
 
+def thermal_noise_ratio(density, ohm, celsius):
+    """Voltage noise density (per root hertz) of a resistor against its thermal noise, the root of 4kTR."""
+    density, ohm = numpy.asarray(density, float), numpy.asarray(ohm, float)
+    if numpy.any(ohm <= 0):
+        raise MeasureError("a resistance is not positive")
+    if celsius <= -ZERO_CELSIUS:
+        raise MeasureError(f"{celsius:g} C lies below absolute zero")
+    return density / numpy.sqrt(4 * BOLTZMANN * (celsius + ZERO_CELSIUS) * ohm)
+
+
 def envelope(time, positive, negative, frequency, start, samples_per_period=64):
     """Amplitude of the differential fundamental and the common-mode mean over a sliding one-period window.
 
-    Returns (window end times, amplitude, common mode), one window each sample from one period after start.
+    Returns (window centre times, amplitude, common mode), one window each sample from half a period after start.
+    A window's average stands for the signal at its centre: stamped at its end, a settling envelope reads up to a period late.
     """
     period = 1 / frequency
     stop = float(time[-1])
@@ -103,12 +116,12 @@ def envelope(time, positive, negative, frequency, start, samples_per_period=64):
     window = numpy.ones(samples_per_period) / samples_per_period
     amplitude = 2 * numpy.abs(numpy.convolve(difference * rotation, window, "valid"))
     mean = numpy.convolve(common, window, "valid")
-    ends = grid[samples_per_period - 1:] + period / samples_per_period
-    return ends, amplitude, mean
+    centres = numpy.convolve(grid, window, "valid")
+    return centres, amplitude, mean
 
 
-def settling_time(ends, amplitude, common, spare, amplitude_tolerance=0.02, common_tolerance=0.02):
-    """Time of the window end from which amplitude stays within a share of its final value and the common mode within volts of its own.
+def settling_time(times, amplitude, common, spare, amplitude_tolerance=0.02, common_tolerance=0.02):
+    """Time of the window from which amplitude stays within a share of its final value and the common mode within volts of its own.
 
     The final values are those of the last window, so the run must go on settled for spare seconds after.
     """
@@ -118,9 +131,9 @@ def settling_time(ends, amplitude, common, spare, amplitude_tolerance=0.02, comm
     outside = (numpy.abs(amplitude - final_amplitude) > amplitude_tolerance * final_amplitude) | (
         numpy.abs(common - final_common) > common_tolerance)
     late = numpy.nonzero(outside)[0]
-    settled = ends[late[-1] + 1] if len(late) and late[-1] + 1 < len(ends) else ends[-1] if len(late) else ends[0]
-    if ends[-1] - settled < spare:
-        raise MeasureError(f"the output settled only {ends[-1] - settled:.3g} s before the end of the run")
+    settled = times[late[-1] + 1] if len(late) and late[-1] + 1 < len(times) else times[-1] if len(late) else times[0]
+    if times[-1] - settled < spare:
+        raise MeasureError(f"the output settled only {times[-1] - settled:.3g} s before the end of the run")
     return float(settled)
 
 

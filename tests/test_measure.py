@@ -125,30 +125,47 @@ def test_noise_band_outside_the_analysis_fails():
         measure.integrated_noise(frequency, numpy.ones_like(frequency), 1e3, 200e6)
 
 
-def waking(time, amplitude_tau, common_tau, start=100e-9):
+def waking(time, amplitude_tau, common_tau, start=100e-9, phase=0.0):
     after = numpy.clip(time - start, 0, None)
     amplitude = 0.15 * (1 - numpy.exp(-after / amplitude_tau)) * (time > start)
     common = 0.6 * (1 - numpy.exp(-after / common_tau)) * (time > start)
-    difference = amplitude * numpy.sin(2 * numpy.pi * 20e6 * time)
+    difference = amplitude * numpy.sin(2 * numpy.pi * 20e6 * time + phase)
     return common + difference / 2, common - difference / 2
 
 
 def settle(time, positive, negative, start=100e-9):
-    ends, amplitude, common = measure.envelope(time, positive, negative, 20e6, start)
-    return measure.settling_time(ends, amplitude, common, spare=100e-9) - start
+    times, amplitude, common = measure.envelope(time, positive, negative, 20e6, start)
+    return measure.settling_time(times, amplitude, common, spare=100e-9) - start
+
+
+def test_envelope_is_stamped_at_the_window_centre():
+    # a tone switched on at 300 ns: the one-period average reaches half the amplitude when its window is centred there
+    time = numpy.linspace(0, 1e-6, 40001)
+    signal = 0.15 * numpy.sin(2 * numpy.pi * 20e6 * time) * (time >= 300e-9)
+    times, amplitude, _ = measure.envelope(time, 1.1 + signal / 2, 1.1 - signal / 2, 20e6, 100e-9)
+    assert times[numpy.argmax(amplitude >= 0.075)] == pytest.approx(300e-9, abs=2e-9)
 
 
 def test_wake_follows_the_amplitude():
+    # 2% of an exponential at tau ln 50; the one-period window adds about 2 ns, a stamp at its end 25 ns
     time = numpy.linspace(0, 1.5e-6, 60001)
     expected = 50e-9 * numpy.log(50)
-    assert expected < settle(time, *waking(time, 50e-9, 5e-9)) < expected + 50e-9
-    assert settle(time, *waking(time, 100e-9, 5e-9)) > 2 * expected - 10e-9
+    assert settle(time, *waking(time, 50e-9, 5e-9)) == pytest.approx(expected, abs=5e-9)
+    assert settle(time, *waking(time, 100e-9, 5e-9)) == pytest.approx(2 * expected, abs=5e-9)
+
+
+def test_wake_follows_the_amplitude_at_any_phase():
+    # the second harmonic left by the demodulation moves the reading by up to 7 ns with the tone's phase
+    time = numpy.linspace(0, 1.5e-6, 60001)
+    expected = 50e-9 * numpy.log(50)
+    for phase in numpy.linspace(0, numpy.pi, 7):
+        assert settle(time, *waking(time, 50e-9, 5e-9, phase=phase)) == pytest.approx(expected, abs=10e-9)
 
 
 def test_wake_follows_the_common_mode():
     time = numpy.linspace(0, 1.5e-6, 60001)
     expected = 80e-9 * numpy.log(0.6 / 0.02)
-    assert expected < settle(time, *waking(time, 5e-9, 80e-9)) < expected + 50e-9
+    assert settle(time, *waking(time, 5e-9, 80e-9)) == pytest.approx(expected, abs=3e-9)
 
 
 def test_wake_is_not_fooled_by_a_swapped_output():
