@@ -18,7 +18,7 @@ xcmfb sense_p sense_n cmref nbias cmfb_out 0 vdd vdd 0 cmfb
 
 * buffer into the sampling load
 vbuffer_in buffer_in 0 dc {vcm} ac 1
-xbuffer buffer_in buffer_out nbias vdd 0 buffer
+xbuffer buffer_in buffer_out nbias 0 vdd 0 buffer
 xsample buffer_out vdd sample 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhold sample 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 

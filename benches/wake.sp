@@ -15,5 +15,6 @@ set wr_vecnames
 option numdgt=12
 tran 50p 1.05u 0 50p
 wrdata wake.txt v(outp) v(outn) v(inp) v(inn)
+wrdata bias.txt v(xdut.vbp) v(xdut.xbias.boost) i(viref_meter)
 .endc
 .end

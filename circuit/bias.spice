@@ -20,29 +20,46 @@ xrcas ncasr ncass vss sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm sets the m
 xcasswitch ncass pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sinks for the pmos diodes
-xsinkp nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA into the vbp diode
-xsinkpc vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkp1 nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA into the vbp diode
+xsinkp2 nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkpc1 vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkpc2 vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsinkm nsinkm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the pmos master
 xsinkmc vpm vcasn nsinkm vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbp diode
 xdiodep ndiodep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA/um, a 20 um finger runs within 1.1% of the 40 um loads
 * The cascode gate is vss because the pfet needs 1.2 to 1.35 V of gate drive at 2 uA/um. A fourfold width keeps the diode at 0.39 to 0.71 V source-drain.
-xdiodepc vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiodepc1 vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiodepc2 vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiodepc3 vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiodepc4 vbp vss ndiodep vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pmos master
-xmaster nmaster vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, enough to pull vpm down in 20 ns
-xmasterc vpm vss nmaster vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the width, as on every pmos cascode of this mirror
+xmaster1 nmaster vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA, enough to pull vpm down in 20 ns
+xmaster2 nmaster vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmasterc1 vpm vss nmaster vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twice the width, as on every pmos cascode of this mirror
+xmasterc2 vpm vss nmaster vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vbn line
-xsourcen nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA, slews the tail gates in about 30 ns
-xsourcenc vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcen1 nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA, slews the tail gates in about 30 ns
+xsourcen2 nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsourcen3 nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsourcen4 nsourcen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsourcenc1 vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcenc2 vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcenc3 vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcenc4 vbn vss nsourcen vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdioden ndioden vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 uA/um on a 10 um finger, within 1.4% of a 26 um tail
 xdiodenc vbn vcasn ndioden vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vbnb line
-xsourceb nsourceb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 30 uA, its own diode keeps sampling kick off vbn
-xsourcebc vbnb vss nsourceb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourceb1 nsourceb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 30 uA, its own diode keeps sampling kick off vbn
+xsourceb2 nsourceb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsourceb3 nsourceb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsourcebc1 vbnb vss nsourceb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcebc2 vbnb vss nsourceb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcebc3 vbnb vss nsourceb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodeb ndiodeb vbnb vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ widest finger the budget allows
 xdiodebc vbnb vcasn ndiodeb vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
@@ -55,10 +72,21 @@ xrfilterc vbn vbnc vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, 5 ns with 
 xdetect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at 0.85 uA/um, below the final 2 uA/um
 xdetsink detect nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA
 xnorp1 nnor detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnorp2 boost pd nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp2 nnor2 pd nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp3 boost expired nnor2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorn1 boost detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnorn2 boost pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnorn3 boost expired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xboost vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ a few hundred uA, long so the current spreads less over corners
+
+* boost timer
+* Once it expires the boost is off whatever the detector says, so the loop is open in steady state and the
+* operating point cannot settle with the boost on.
+xtimerp timer pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the timer in power-down
+xtimern timer nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA, as the detector's sink
+xctimer timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF falls 1 V in about 120 ns, well after the detector ends the boost (25 ns)
+xexpp expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, so not at l=0.15
+xexpn expired timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode reference
 xdivswitch ndivtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on-resistance under 1% of the upper leg

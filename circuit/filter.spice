@@ -9,8 +9,8 @@
 xbias iref en vbn vbnc vbnb vbp vcm pd pdb vdd vss bias
 xbiquad inp inn n2p n2n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb vdd vss biquad
 xfirst n2p n2n n3p n3n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb vdd vss first_order
-xbufferp n3p outp vbnb vdd vss buffer
-xbuffern n3n outn vbnb vdd vss buffer
+xbufferp n3p outp vbnb pd vdd vss buffer
+xbuffern n3n outn vbnb pd vdd vss buffer
 
 * estimated wire loads
 * bias lines run the length of the unit row, about 400 um of metal 2 each
