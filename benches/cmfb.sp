@@ -94,8 +94,8 @@ bservo3 0 servo3 i=1e-3*((v(n3p)+v(n3n))/2-v(vcm3))
 rservo3 servo3 0 1e12
 cservo3 servo3 0 1
 iprobe3 0 vcmfb3 dc 0 ac 0
-xbufferp n3p outp vbnb3 vdd 0 buffer
-xbuffern n3n outn vbnb3 vdd 0 buffer
+xbufferp n3p outp vbnb3 pd3 vdd 0 buffer
+xbuffern n3n outn vbnb3 pd3 vdd 0 buffer
 xsample_p outp vdd sample_p 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsample_n outn vdd sample_n 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhold_p sample_p 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6

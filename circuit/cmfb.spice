@@ -2,13 +2,13 @@
 * sense
 xrsensep outp sense vss sky130_fd_pr__res_high_po_0p35 l=250 $ about 250 kohm, 2 uS differential load
 xrsensen outn sense vss sky130_fd_pr__res_high_po_0p35 l=250 $ about 250 kohm, 2 uS differential load
-xcsensep sense outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, keeps the sense node flat past the resistor pole
-xcsensen sense outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on the quiet sense node
+xcsensep sense outp sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, keeps the sense node flat past the resistor pole
+xcsensen sense outn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, top plate on the quiet sense node
 * feedforward to vcmfb
 * The diode pole on vcmfb (2N load gates) sits near 20 MHz on node 1, below the loop's crossover.
 * These capacitors carry the node common mode straight onto vcmfb at high frequency and keep the margin.
-xcffp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, phase margin at N = 8 and the largest load
-xcffn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, top plate on vcmfb
+xcffp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF keeps 74 deg at N = 8, and more would only load the integrating node
+xcffn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on vcmfb
 * error amplifier
 xmsense dummy sense tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/Id about 12 at 25 uA
 xmref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ diode on the reference side, so a rising node raises vcmfb
