@@ -4,7 +4,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check
+.PHONY: char design typical test check layout draw extract layout-image
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
@@ -16,6 +16,31 @@ build/char/tt.csv: circuit/ota.spice circuit/cmfb.spice circuit/buffer.spice cir
 
 design: build/char/tt.csv
 	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --output design/filter.spice
+
+# the biquad core: draw, match and extract it, design again with its extracted wiring, then draw and extract the result
+CORE_NETLISTS := design/filter.spice circuit/ota.spice circuit/cmfb.spice circuit/trim.spice circuit/biquad.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: design
+	$(MAKE) draw extract
+	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --extracted build/extracted/biquad.spice --output design/filter.spice
+	$(MAKE) draw extract
+
+draw:
+	$(PYTHON) -m fleet_biquad.layout biquad $(CORE_NETLISTS) --output build/layout/devices.tcl
+	rm -f build/layout/biquad.gds
+	$(MAGIC) layout/biquad.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	grep '^layout:' build/layout/magic.log || { tail -n 20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/biquad.gds
+
+extract:
+	signoff extract signoff/filter.toml biquad
+
+layout-image: doc/biquad_layout.png
+
+doc/biquad_layout.png: build/layout/biquad.gds layout/image.py
+	klayout -zz -r layout/image.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+		-rd png=$@ -rd width=1600 -rd height=160
 
 typical: design
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt
@@ -29,3 +54,9 @@ check: test
 		echo "signoff run $$configuration"; \
 		signoff run $$configuration || exit 1; \
 	done
+
+# each block's share of the output offset; the device names it shifts are the schematic's,
+# and its own folder keeps it from emptying the sign-off reports
+.PHONY: offset-share
+offset-share:
+	signoff sim signoff/filter.toml offset_share --corner tt --schematic --out build/offset-share

@@ -29,14 +29,10 @@ xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l}
 xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w={c1_w} l={c1_l}
 xtrim1 n1p n1n t0 t1 t2 vdd vss trim cunit_w={trim1_unit_w} cunit_l={trim1_unit_l} switch_w={trim1_switch_w}
 xcmfb1 n1p n1n vcm vbnc vcmfb1 pd pdb vdd vss cmfb
-cwire_n1p n1p vss {wire_node}
-cwire_n1n n1n vss {wire_node}
 
 * node 2
 xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l}
 xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w={c2_w} l={c2_l}
 xtrim2 n2p n2n t0 t1 t2 vdd vss trim cunit_w={trim2_unit_w} cunit_l={trim2_unit_l} switch_w={trim2_switch_w}
 xcmfb2 n2p n2n vcm vbnc vcmfb2 pd pdb vdd vss cmfb
-cwire_n2p n2p vss {wire_node}
-cwire_n2n n2n vss {wire_node}
 .ends biquad

@@ -10,6 +10,7 @@ import numpy
 from scipy import optimize
 
 from . import measure, poles
+from .extraction import ExtractionError, wiring
 from .model import MULTIPLES, TOPOLOGY, Filter, Node, Trim, Unit
 
 CUTOFF = 100e6
@@ -26,6 +27,7 @@ GRID = 0.01  # um, capacitor sizes are rounded to this
 SPREAD_SLOW = 0.777
 SPREAD_FAST = 1.357
 LIMITS = (94e6, 106e6)
+CENTRE_TOLERANCE = 2e-3
 
 
 class DesignError(Exception):
@@ -64,11 +66,15 @@ def node_counts():
 
 
 def parasitics(char):
-    """Floating-equivalent capacitance and conductance that each node carries besides its own capacitors."""
+    """Floating-equivalent capacitance and conductance that each node carries besides its own capacitors.
+
+    A node's wiring is the estimate unless the table holds wire_nodeN, the floating-equivalent wiring read from the drawn core.
+    """
     outputs, inputs = node_counts()
     found = {}
     for node in (1, 2, 3):
-        capacitance = outputs[node] * char["cout"] + inputs[node] * char["cin"] + char["cmfb_csense"] + WIRE_CAPACITANCE / 2
+        wiring = char.get(f"wire_node{node}", WIRE_CAPACITANCE / 2)
+        capacitance = outputs[node] * char["cout"] + inputs[node] * char["cin"] + char["cmfb_csense"] + wiring
         if node == 3:
             capacitance += char["buffer_cin"] / 2
         found[node] = (capacitance, outputs[node] * char["gout"] + char["cmfb_gsense"])
@@ -197,18 +203,23 @@ def design(char, target=CUTOFF):
 def centred(char):
     """The design whose code 0 at the slow extreme and code 7 at the fast extreme sit equally far from the cutoff.
 
-    Re-centring keeps every ratio of the design, so the target converges in a few rounds.
+    Re-centring keeps every ratio of the design, so the target converges in a few rounds. Sizes are rounded to
+    the grid, which can leave the last rounds stepping about the centre, so the closest round is kept.
     """
-    target = CUTOFF
+    target, rounds = CUTOFF, []
     for _ in range(8):
         sizes, report = design(char, target)
         cutoffs = predicted_cutoffs(report["circuit"])
         centre = math.sqrt(cutoffs[0] * SPREAD_SLOW * cutoffs[-1] * SPREAD_FAST)
-        if abs(centre / CUTOFF - 1) < 2e-4:
-            report["target"], report["cutoffs"] = target, cutoffs
-            return sizes, report
+        report["target"], report["cutoffs"] = target, cutoffs
+        rounds.append((abs(math.log(centre / CUTOFF)), sizes, report))
+        if rounds[-1][0] < 2e-4:
+            break
         target *= CUTOFF / centre
-    raise DesignError("the trim range does not settle on the corner spread")
+    error, sizes, report = min(rounds, key=lambda found: found[0])
+    if error > CENTRE_TOLERANCE:
+        raise DesignError(f"the trim range settles only within {100 * error:.2f} % of the corner spread's centre")
+    return sizes, report
 
 
 def trim_margins(cutoffs):
@@ -244,11 +255,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.design")
     parser.add_argument("characterisation", help="build/char/tt.csv")
     parser.add_argument("--output", default="design/filter.spice")
+    parser.add_argument("--extracted", help="build/extracted/biquad.spice: the drawn core's wiring on nodes 1 and 2 replaces the estimate")
     args = parser.parse_args(argv)
     try:
         char = read_characterisation(args.characterisation)
+        if args.extracted:
+            for node, capacitance in wiring(args.extracted).items():
+                char[f"wire_node{node}"] = capacitance
+                print(f"node {node} wiring {capacitance * 1e15:.1f} fF floating-equivalent, extracted from {args.extracted}")
         sizes, report = centred(char)
-    except DesignError as error:
+    except (DesignError, ExtractionError) as error:
         print(f"make design: {error}", file=sys.stderr)
         return 1
     print(f"best reachable Q_0ni {report['best_q']:.3f} (at least {LEAST_REACHABLE_Q})")
@@ -282,7 +298,8 @@ def main(argv=None):
     response = circuit.response(frequency, DESIGN_CODE)
     deviation = measure.butterworth_deviation(frequency, response, cutoffs[DESIGN_CODE])
     print(f"predicted Butterworth deviation at code {DESIGN_CODE}: {deviation:.3f} dB")
-    write_parameters(args.output, sizes, args.characterisation)
+    source = args.characterisation + (f" --extracted {args.extracted}" if args.extracted else "")
+    write_parameters(args.output, sizes, source)
     print(f"wrote {args.output}")
     return 0
 

@@ -1,0 +1,125 @@
+"""Phase margin of the drawn core's two common-mode loops, on its extracted netlist at one corner.
+
+The loops close inside the core, so the bench opens them in the netlist itself: each node's controlled loads
+(the PMOS whose gate is the CMFB output vcmfbN and whose drain is on the node) move onto a port loadN, and
+vcmfbN becomes a port, so that benches/core_cmfb.sp can inject between the two as benches/cmfb.sp does.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import measure
+from ..measure import MeasureError
+from ..ngspice import OutputError, read_table
+from .cmfb import CODES, STOP, loop_gain
+
+ROOT = Path(__file__).resolve().parents[2]
+DECK = ROOT / "benches" / "core_cmfb.sp"
+NODES = (1, 2)
+CELL = "biquad"
+FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit, continuation lines joined."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+            if words[0].lower() == ".ends":
+                return lines
+    raise BenchError(f"the netlist has no subcircuit {name}" if not inside else f"subcircuit {name} has no .ends")
+
+
+def open_loops(text, nodes=NODES):
+    """The core as subcircuit CELL_open, each node's controlled loads on port loadN and its CMFB output on port vcmfbN."""
+    lines = subcircuit(text, CELL)
+    header, body = lines[0].split(), lines[1:]
+    moved = {node: 0 for node in nodes}
+    opened = []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "xX":
+            nodes_and_model = [word for word in words[1:] if "=" not in word]
+            model = nodes_and_model[-1].lower()
+            if not model.startswith("sky130_fd_pr__"):
+                raise BenchError(f"{words[0]} is an instance of {model}: the core must come flat, as extracted")
+            if model.startswith("sky130_fd_pr__pfet"):
+                drain, gate, source = nodes_and_model[:3]
+                for node in nodes:
+                    sides = {f"n{node}p", f"n{node}n"}
+                    if gate == f"vcmfb{node}" and (drain in sides or source in sides):
+                        words[2] = f"load{node}"
+                        moved[node] += 1
+        opened.append(" ".join(words))
+    if missing := [f"vcmfb{node}" for node, count in moved.items() if count == 0]:
+        raise BenchError(f"no controlled load hangs on {', '.join(missing)}")
+    ports = [word for node in nodes for word in (f"vcmfb{node}", f"load{node}")]
+    return "\n".join([" ".join([header[0], f"{CELL}_open", *header[2:], *ports]), *opened]) + "\n", moved
+
+
+def simulate(folder, header, netlist):
+    core, moved = open_loops(Path(netlist).read_text())
+    (folder / "core_open.spice").write_text(core)
+    body = DECK.read_text().split("\n", 1)[1]
+    deck = folder / "core_cmfb.sp"
+    deck.write_text(f"core_cmfb at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}\n"
+                    f".include {header}\n.include {netlist}\n.include core_open.spice\n{body}")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / "core_cmfb.log").write_text(log)
+    if done.returncode or (found := FAILED.search(log)):
+        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed ({reason}); see {folder / 'core_cmfb.log'}")
+    return moved
+
+
+def margins(folder):
+    found = {}
+    for code in CODES:
+        voltage = read_table(folder / f"voltage_code_{code}", scale_end=STOP)
+        current = read_table(folder / f"current_code_{code}", scale_end=STOP)
+        for node in NODES:
+            gain = loop_gain(voltage[f"tv{node}"], current[f"ti{node}"])
+            found[f"node{node}_code{code}"] = measure.phase_margin(voltage["frequency"], gain)
+    return found
+
+
+def main():
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set; this bench runs as the sign-off tool's command bench", file=sys.stderr)
+        return 1
+    try:
+        moved = simulate(folder, header, netlist)
+        found = margins(folder)
+    except (BenchError, OutputError, MeasureError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for node, count in moved.items():
+        print(f"node {node}: {count} controlled load fingers opened from vcmfb{node}")
+    for name, margin in found.items():
+        print(f"{name}: {margin:.2f} deg")
+    for margin in found.values():
+        print(f"phase_margin_deg = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
