@@ -4,7 +4,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check layout draw extract layout-image
+.PHONY: char design typical test check layout draw extract layout-image crossings plots
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
@@ -41,6 +41,15 @@ layout-image: doc/biquad_layout.png
 doc/biquad_layout.png: build/layout/biquad.gds layout/image.py
 	klayout -zz -r layout/image.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 		-rd png=$@ -rd width=1600 -rd height=160
+
+# the specification's crossings beyond the locked corners, run outside CI and recorded in the design notes
+CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v71_m40_passives_low,ff_1v89_85_passives_high
+
+crossings:
+	signoff sim benches/crossings.toml char $(BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
+
+plots:
+	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec/ac --output doc/response.png
 
 typical: design
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt

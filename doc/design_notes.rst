@@ -34,7 +34,8 @@ Diode pole
    The vcmfb diode carries the gates of 16 controlled loads on node 1, which puts its pole near 20 MHz, below the
    loop's crossover; the first cut had 32 deg of margin at tt with 0.8 pF of common-mode load. Two 200 fF MIM
    capacitors from the node pair to vcmfb carry the node common mode straight onto vcmfb at high frequency. The
-   cmfb bench now shows 98 to 123 deg on every node at codes 0 and 7.
+   cmfb bench then showed 98 to 123 deg on every node at codes 0 and 7. They were later cut to 50 fF, which
+   keeps 74 deg (see Node 2 wiring).
 
 Bias
 ----
@@ -65,16 +66,26 @@ Follower gain
 
 Well diode
    The kit's isolated p-well to deep n-well diode on the follower's output stalled ngspice's transient with
-   'timestep too small' some 25 ns after enable at tt. It was taken out of the schematic. The junction remains
-   in the layout, where the extraction of a later core will have to account for it.
+   'timestep too small' 27 to 41 ns after enable at tt in the wake bench. Four attempts failed: both kit diodes
+   with the default integration (stall at 81.3 ns), with ``method=gear`` (78.8 ns), with a 20 ps largest step
+   (76.6 ns), and with only the p-well diode left (91.3 ns). Fixed capacitances of the planned wells stand in,
+   54 fF from the output to VDD and 48 fF from VDD to VSS, read from an ac run of the kit diodes at tt and their
+   reverse bias. Their voltage dependence is not modelled and stands in ``signoff/pending``.
+
+Outputs in power-down
+   With EN low the follower gate and the sink were both off, so the sampling clock pumped the outputs to as much
+   as 274 mV at tt before enable. A 1 um NMOS from each output to VSS now holds them, and only clock kicks of 29
+   to 39 mV remain (wake bench, ``output_before_enable_mv``).
 
 Benches and flow
 ----------------
 
 Standby clock
-   With the 400 MHz clock running, the sampling switches pumped about 0.7 uA through the outputs into the VDD
-   source, and the standby figure came out negative. The ADC sleeps with the receiver, so the standby bench
-   stops the clock.
+   With the 400 MHz clock running, the average of the sampled supply current came out 0.11 to 0.15 uA negative
+   at tt and ss_1v71_m40, which the first cut hid by stopping the clock. The error lay in averaging the clock's
+   sharp kick currents between time points. The standby bench now integrates the supply and IREF charge on
+   1 pF inside the simulator, and with the clock running reads 0.0027 uA at tt and 0.289 uA at ff_1v89_85,
+   equal to the clock-stopped figures within 0.0004 uA (``signoff sim signoff/filter.toml standby``).
 
 Local parameters
    The first top level included the block files inside its own subcircuit, which made the design's parameters
@@ -85,6 +96,135 @@ First-order solve
    starts at 100 fF.
 
 Operating point at tt and -40 C
-   At tt and -40 C the ac bench's operating point converges only through ngspice's transient fallback, after
-   gmin and source stepping fail. The node voltages that it finds follow the other temperatures (node 1 at
-   1.172 V against 1.170 V at 27 C and 1.168 V at 85 C), so the figures were kept, and sign-off notes the fallback.
+   At tt and -40 C the ac bench's operating point converged only through ngspice's transient fallback, after
+   gmin and source stepping failed. Gmin stepping stalled at about 1 uS with the vbp boost's detector and the
+   NOR's middle node mid-rail, so the boost loop sat in its high-gain region. A timer (a 1.7 uA sink from IREF
+   into 0.2 pF, precharged in power-down) now ends the boost in steady state whatever the detector says, so the
+   loop is open at the operating point. No ac run at any corner and temperature end falls back to a transient
+   operating point since.
+
+Settling stamp
+   The envelope of the wake measurement stamped each one-period window at its end, which put ``wake_ns`` 25.4 ns
+   late (190.62 against 165.23 ns at tt). Each window is now stamped at its centre.
+
+Poly resistor noise
+   A note on the kit said that its poly resistors make no noise in ngspice. One res_high_po_1p41 of 3.26 um,
+   run with the models that sign-off includes (the kit's combined library), gives 4.1294 nV/rtHz at 1028.69 ohm
+   and 27 C, which is 4kTR, and follows its temperature coefficient at -40 and 85 C. The noiseless result comes
+   from the kit's other ngspice library, whose resistors depend on their own voltage. A noise-only twin beside
+   each resistor would therefore count the noise twice, and none was added. The noise bench holds one such
+   resistor to 4kTR within 2% on every run, and the poly resistors are 9 to 10% of the output noise power.
+
+Noise save list
+   A ``save`` before the second ``.noise`` of the noise bench emptied that analysis ("no data saved for Noise
+   analysis"), so the bench deletes the save list before it.
+
+Drawn core
+----------
+
+Node 2 wiring
+   The drawn core puts 99 to 101 fF of floating-equivalent wiring on node 2 and 235 fF on node 1 (``make
+   layout``), against an estimate of 10 fF. Node 2 holds only 0.68 pF in all, 0.39 pF of it from unit inputs,
+   unit outputs and the CMFB, so the rerun of the design left its own pair below the smallest MIM that the
+   design draws. Three floor plans were tried on the wiring: an interdigitated pair on the first plan (144.5 fF),
+   each pair drawn tail, A, resistor, B, tail with the nodes placed beside their units (119.9 to 124 fF), and
+   each group's rows kept to the tracks that pass it with the control and bias lines under the lower row
+   (101.0 fF). The fix was in the CMFB, whose feedforward capacitors (200 fF a side) and sense capacitors
+   (50 fF a side) loaded every node by 139 fF. At 50 fF and 25 fF the load is 45 fF, the phase margin is 74 deg
+   or more at every corner (cmfb bench), and node 2 keeps 125 fF of its own pair after extraction.
+
+MIM over metal 3
+   Magic's extraction of the kit counts metal 4 over metal 3 across every MIM capacitor as wiring, about
+   84 aF/um2 or 4% of each capacitor. The capacitance is in the netlist that sign-off simulates, and the design's
+   rerun takes it into the node totals.
+
+Trim range
+----------
+
+Centre of the range
+   The first design put the typical corner at code 3 on 100 MHz. At a fixed code the cutoff spreads by 1.78 from
+   ss_1v71_m40 at 85 C to ff_1v89_85 at -40 C, while the codes span 1.77, so ff_1v89_85 at -40 C needed code 7
+   and landed at 105.27 MHz, and ss_1v71_m40 at 85 C sat at 103.9 MHz on code 0. ``make design`` now centres
+   the range so that code 0 at the slow extreme and code 7 at the fast extreme land equally far from 100 MHz. The
+   extremes are design constants, Gm over MIM area of ``make char`` at ss_1v71_m40 and 85 C (0.777 of typical)
+   and at ff_1v89_85 and -40 C (1.357), which puts the typical corner near 97 MHz at code 3.
+
+Spread of the unit's Gm
+   A unit's Gm follows mobility, and the cutoff at a fixed code falls about 20% from -40 to 85 C. Heavier
+   degeneration does not narrow the spread at the locked corners, because their passives move together: with
+   res and cap high at the slow corner a resistor-set Gm and the MIM both lower the cutoff, so the fixed-code
+   spread grows to about 1.85 where a mobility-set Gm gives 1.76 to 1.78. A bias current that rises with
+   temperature would narrow it, but the tail currents come from the PHY's IREF through mirrors, so the spread
+   was left and the trim range centred on it. The largest half-step is 5.4%, between codes 0 and 1.
+
+Crossings
+---------
+
+``make crossings`` runs every bench but the offset run once, outside CI, at four corners that the specification's
+ranges allow: ss_1v71_m40 (slow and cold), ff at 1.71 V and 85 C with res and cap low (fast and hot at the low
+supply), and the passives against the transistors, ss at 1.71 V and -40 C with res and cap low and ff at 1.89 V and
+85 C with res and cap high. The ac rows run each of them at -40, 27 and 85 C. The figures below come from that run,
+with the drawn core extracted and the other blocks as schematics. No block stopped working and no binding row was
+missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_1v71_m40
+     - ff, 1.71 V, 85 C
+     - ss, passives low
+     - ff, passives high
+   * - f3db_trimmed (MHz), over three temperatures
+     - 97.70 to 99.73
+     - 96.88 to 99.31
+     - 97.23 to 102.52
+     - 100.57 to 102.32
+   * - butterworth_deviation (dB), largest
+     - 0.106
+     - 0.193
+     - 0.235
+     - 0.116
+   * - hd3 (dBc)
+     - -43.73
+     - -45.26
+     - -42.53
+     - -46.54
+   * - noise (uVrms)
+     - 239.9
+     - 297.4
+     - 234.6
+     - 295.6
+   * - active power (mW)
+     - 6.24
+     - 6.31
+     - 6.24
+     - 6.99
+   * - standby current (uA)
+     - 0.0004
+     - 0.212
+     - 0.0004
+     - 0.289
+   * - wake (ns)
+     - 172.3
+     - 148.8
+     - 156.6
+     - 170.7
+   * - passband gain (dB)
+     - 0.297
+     - 0.226
+     - 0.363
+     - 0.141
+   * - cmfb phase margin (deg), least
+     - 106.9
+     - 94.6
+     - 96.4
+     - 100.6
+   * - untrimmed error (%)
+     - -8.7
+     - 4.9
+     - 27.5
+     - -23.0
+
+The untrimmed error at the design code reaches 27.5% with ss transistors and low passives, outside the stretch
+row's 20%, which the locked corners do not judge. The trimmed cutoff there is 97.2 to 102.5 MHz.

@@ -67,3 +67,67 @@ A finding whose run is not built yet names the row of ``signoff/pending`` that s
      - low
      - Unit Gm about 0.32 mS at 0.21 mA with C2 near 0.75 pF.
      - hd3 bench ``power_mw`` at tt.
+
+Findings from reading the first circuit
+---------------------------------------
+
+The first landed circuit was read in the same way: its netlists, benches, the sign-off values at every corner
+and temperature, and the wake waveforms at all three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With EN low the follower gate and the sink are both off, so the outputs float where the sampling
+       clock pumps them (up to 274 mV at tt before enable), and the standby bench stopped the clock to hide it.
+     - high
+     - An NMOS from each output to VSS, on in power-down. The standby bench runs the 400 MHz clock and
+       integrates the supply charge in the simulator, and prints the clock-stopped current beside it.
+     - standby bench ``supply_current_ua`` with the clock running; wake bench ``output_before_enable_mv``.
+   * - R10
+     - The follower's isolated p-well to deep n-well junction was dropped, so the output pole and HD3 lacked
+       its capacitance and voltage dependence.
+     - high
+     - The kit's junction diodes still stall the transient after four attempts, so fixed capacitances of the
+       planned wells (54 fF from the output to VDD, 48 fF from VDD to VSS) stand in. The voltage dependence
+       is not modelled and stands in ``signoff/pending``.
+     - hd3 and ac benches with the well capacitance in the buffer; pending row ``well_junction``.
+   * - R11
+     - The poly resistors were said to make no noise in ngspice, which would leave the degeneration, sense
+       and bias resistors out of the noise row.
+     - medium
+     - A run of one kit resistor showed that the models which sign-off includes (the kit's combined library)
+       do give 4kTR, and that the noiseless result belongs to the kit's other ngspice library. The poly
+       resistors are 9 to 10% of the output noise power. A noise-only twin would count them twice, so none
+       was added.
+     - noise bench ``poly_noise_ratio`` at every corner; ``tests/test_poly_noise.py`` at -40, 27 and 85 C.
+   * - R12
+     - The settling measurement stamped each one-period window at its end, so a settled envelope was
+       reported up to 50 ns late.
+     - medium
+     - Each window is stamped at its centre. ``wake_ns`` fell by 25.4 ns at tt and ss_1v71_m40.
+     - ``tests/test_measure.py`` on exponential envelopes of known time constant.
+   * - R13
+     - At tt and -40 C the ac bench's operating point converged only through ngspice's transient fallback.
+     - medium
+     - Gmin stepping stalled with the vbp boost's detector mid-rail. A timer now ends the boost in steady state,
+       so the loop is open at the operating point.
+     - ac bench logs at every corner and temperature end, none with a transient operating point.
+   * - R14
+     - At a fixed code the cutoff spread (1.78) equalled the trim range (1.77), so ff_1v89_85 at -40 C needed
+       code 7 and landed at 105.27 MHz.
+     - high
+     - ``make design`` centres the trim range on the corner spread of the characterised Gm over MIM area, and
+       prints the spread, the range, the largest half-step and where each extreme lands.
+     - ac bench ``f3db_trimmed`` at every corner and temperature end on the extracted core; ``make design``.
+   * - R15
+     - The bias mirrors used m= on kit devices, whose copies share one mismatch draw.
+     - low
+     - Every such device is a repeated instance.
+     - offset run of 20 samples; ``make offset-share``.
