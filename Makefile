@@ -51,7 +51,7 @@ crossings:
 plots:
 	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec/ac --output doc/response.png
 
-typical: design
+typical: layout
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt
 
 test:
