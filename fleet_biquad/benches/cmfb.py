@@ -12,14 +12,20 @@ def loop_gain(voltage, current):
     return (voltage * current - 1) / (voltage + current + 2)
 
 
-def figures(folder):
+def margins(folder, nodes=NODES):
+    """Phase margin of each node's loop at each code, by (node, code), from the injection runs in the folder."""
     found = {}
     for code in CODES:
         voltage = read_table(folder / f"voltage_code_{code}", scale_end=STOP)
         current = read_table(folder / f"current_code_{code}", scale_end=STOP)
-        for node in NODES:
+        for node in nodes:
             gain = loop_gain(voltage[f"tv{node}"], current[f"ti{node}"])
-            found[f"margin_node{node}_code{code}_deg"] = measure.phase_margin(voltage["frequency"], gain)
+            found[(node, code)] = measure.phase_margin(voltage["frequency"], gain)
+    return found
+
+
+def figures(folder):
+    found = {f"margin_node{node}_code{code}_deg": margin for (node, code), margin in margins(folder).items()}
     for margin in found.values():
         print(f"phase_margin_deg = {margin:.6g}")
     return found

@@ -11,10 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .. import measure
 from ..measure import MeasureError
-from ..ngspice import OutputError, read_table
-from .cmfb import CODES, STOP, loop_gain
+from ..ngspice import OutputError
+from .cmfb import margins
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "core_cmfb.sp"
@@ -89,17 +88,6 @@ def simulate(folder, header, netlist):
     return moved
 
 
-def margins(folder):
-    found = {}
-    for code in CODES:
-        voltage = read_table(folder / f"voltage_code_{code}", scale_end=STOP)
-        current = read_table(folder / f"current_code_{code}", scale_end=STOP)
-        for node in NODES:
-            gain = loop_gain(voltage[f"tv{node}"], current[f"ti{node}"])
-            found[f"node{node}_code{code}"] = measure.phase_margin(voltage["frequency"], gain)
-    return found
-
-
 def main():
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -108,7 +96,7 @@ def main():
         return 1
     try:
         moved = simulate(folder, header, netlist)
-        found = margins(folder)
+        found = {f"node{node}_code{code}": margin for (node, code), margin in margins(folder, NODES).items()}
     except (BenchError, OutputError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -28,7 +28,7 @@ The figures below come from `signoff sim signoff/filter.toml ac hd3 noise wake s
 | power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.289 uA | ff_1v89_85 | standby |
 | wake-up to 2% amplitude and 20 mV common mode | at most 500 ns | 172 ns | ss_1v71_m40 | wake |
 | passband gain, pins to pins | -1 to 1 dB | 0.30 dB | ss_1v71_m40 | wake |
-| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 91.4 deg | ff_1v89_85 | cmfb |
+| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 74.3 deg | ff_1v89_85 | cmfb |
 | core CMFB phase margin, extracted core alone | at least 45 deg | 70.6 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
 | output offset before trim, 3 sigma of 20 samples | reported | -17.3 to 15.9 mV | tt | offset |
 | model f-3dB against the transistors | at most 4 % | not measured | | model, not built |
