@@ -1,4 +1,4 @@
-* core, extracted by Magic
+* a small core in the form that Magic extracts
 .subckt core n1p n1n n2p n2n vss
 X0 n1p n1n sky130_fd_pr__cap_mim_m3_1 l=20 w=20
 X1 n2p n2n sky130_fd_pr__cap_mim_m3_1 l=5 w=5

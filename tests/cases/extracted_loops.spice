@@ -1,4 +1,4 @@
-* a flat core with one controlled load on each side of each node, extracted by Magic
+* a flat core with one controlled load on each side of each node, in the form that Magic extracts
 .subckt biquad n1p n1n n2p n2n vdd vss
 X0 n1p vcmfb1 vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=7 l=1
 X1 vdd vcmfb1 n1n vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=7 l=1

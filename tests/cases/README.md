@@ -5,3 +5,6 @@
 | rc_ladder.sp | a two-section RC ladder (1 kohm, 1 pF) whose f-3dB is 59.57 MHz; the tests run it in ngspice and read its tables |
 | poly_resistor_noise.sp | one kit res_high_po of the unit's degeneration size, fed 1 uA, at -40, 27 and 85 C; the tests hold its noise to 4kTR at its operating-point value |
 | char_example.csv | a characterisation table of round, hand-chosen figures near the unit's, for the design tests |
+| drawn_cell.spice | a small hierarchy of kit devices, parameters and one subcircuit, for the layout device list tests |
+| extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
+| extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
