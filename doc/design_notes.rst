@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the change that mended it.
-Figures come from schematic runs of the named deck.
+Each entry is a failure met while designing, with its cause and the change that mended it. Figures come from
+runs of the named deck on the schematic, except where an entry names the drawn core, which was extracted.
 
 Unit transconductor
 -------------------
