@@ -28,13 +28,15 @@ class CharacterisationError(Exception):
     pass
 
 
-def simulate(deck, header, netlist, folder):
+def simulate(deck, header, netlist, folder, includes=(), timeout=600):
+    """Run a deck of benches/ on sign-off's header and netlist, and any files of the run folder after them."""
     body = (ROOT / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     name = Path(deck).stem
     path = folder / f"{name}.sp"
     # the netlist comes first, since ngspice keeps the first definition of a subcircuit
-    path.write_text(f"{name} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}\n.include {header}\n.include {netlist}\n{body}")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    lines = [f"{name} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", *(f".include {file}" for file in (header, netlist, *includes)), body]
+    path.write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode or (found := ERROR.search(log)):

@@ -211,7 +211,7 @@ def centred(char):
         sizes, report = design(char, target)
         cutoffs = predicted_cutoffs(report["circuit"])
         centre = math.sqrt(cutoffs[0] * SPREAD_SLOW * cutoffs[-1] * SPREAD_FAST)
-        report["target"], report["cutoffs"] = target, cutoffs
+        report["cutoffs"] = cutoffs
         rounds.append((abs(math.log(centre / CUTOFF)), sizes, report))
         if rounds[-1][0] < 2e-4:
             break
@@ -223,7 +223,7 @@ def centred(char):
 
 
 def trim_margins(cutoffs):
-    """Where the extreme corners land at the end codes, the largest half-step, and the design code's neighbours."""
+    """The trim range and the corner spread, where the extreme corners land at the end codes, and the largest half-step."""
     steps = [cutoffs[code] / cutoffs[code + 1] for code in range(len(cutoffs) - 1)]
     return {
         "range": cutoffs[0] / cutoffs[-1],

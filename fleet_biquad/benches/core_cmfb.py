@@ -6,20 +6,18 @@ vcmfbN becomes a port, so that benches/core_cmfb.sp can inject between the two a
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
+from ..characterise import CharacterisationError
+from ..characterise import simulate as simulate_deck
 from ..measure import MeasureError
 from ..ngspice import OutputError
 from .cmfb import margins
 
-ROOT = Path(__file__).resolve().parents[2]
-DECK = ROOT / "benches" / "core_cmfb.sp"
+DECK = "benches/core_cmfb.sp"
 NODES = (1, 2)
 CELL = "biquad"
-FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -75,16 +73,7 @@ def open_loops(text, nodes=NODES):
 def simulate(folder, header, netlist):
     core, moved = open_loops(Path(netlist).read_text())
     (folder / "core_open.spice").write_text(core)
-    body = DECK.read_text().split("\n", 1)[1]
-    deck = folder / "core_cmfb.sp"
-    deck.write_text(f"core_cmfb at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}\n"
-                    f".include {header}\n.include {netlist}\n.include core_open.spice\n{body}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / "core_cmfb.log").write_text(log)
-    if done.returncode or (found := FAILED.search(log)):
-        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed ({reason}); see {folder / 'core_cmfb.log'}")
+    simulate_deck(DECK, header, netlist, folder, includes=["core_open.spice"], timeout=1800)
     return moved
 
 
@@ -97,7 +86,7 @@ def main():
     try:
         moved = simulate(folder, header, netlist)
         found = {f"node{node}_code{code}": margin for (node, code), margin in margins(folder, NODES).items()}
-    except (BenchError, OutputError, MeasureError, OSError) as error:
+    except (BenchError, CharacterisationError, OutputError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for node, count in moved.items():
