@@ -138,6 +138,45 @@ MIM over metal 3
    84 aF/um2 or 4% of each capacitor. The capacitance is in the netlist that sign-off simulates, and the design's
    rerun takes it into the node totals.
 
+Supply and common-mode rejection
+--------------------------------
+
+The psrr and cmrr benches drive the vdd pin, or both inputs in phase, and take the differential output over
+1 to 200 MHz at the design trim code, with the drawn core extracted, the other blocks as schematics and no
+mismatch. Any differential output then comes from the core's drawn asymmetry alone. The figure is the
+differential gain over that leak, and its worst point is at 200 MHz on every run, where the filter's own gain has
+fallen. The first figures below come from ``signoff sim signoff/filter.toml psrr cmrr --corner
+tt,ss_1v71_m40,ff_1v89_85`` on the strip core of 1292 by 99 um with Magic's extraction as it stood (the MIM
+overlap still counted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Corner
+     - psrr (dB)
+     - vdd to output, largest (dB)
+     - cmrr (dB)
+     - common mode to output, largest (dB)
+   * - strip
+     - tt
+     - 39.1
+     - -54.2
+     - 44.6
+     - -52.7
+   * - strip
+     - ss_1v71_m40
+     - 40.9
+     - -57.7
+     - 45.1
+     - -53.8
+   * - strip
+     - ff_1v89_85
+     - 38.6
+     - -52.3
+     - 44.4
+     - -51.8
+
 Trim range
 ----------
 
