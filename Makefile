@@ -23,7 +23,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: design
 	$(MAKE) draw extract
-	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --extracted build/extracted/biquad.spice --output design/filter.spice
+	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --extracted build/layout/biquad_extracted.spice --output design/filter.spice
 	$(MAKE) draw extract
 
 draw:
@@ -33,8 +33,10 @@ draw:
 	grep '^layout:' build/layout/magic.log || { tail -n 20 build/layout/magic.log >&2; exit 1; }
 	@test -s build/layout/biquad.gds
 
+# Magic's netlist less the coupling across each MIM's own plates, which every bench and the design read
 extract:
-	signoff extract signoff/filter.toml biquad
+	signoff extract signoff/filter.toml biquad -D core_netlist=
+	$(PYTHON) -m fleet_biquad.mim_overlap build/extracted/biquad.spice --output build/layout/biquad_extracted.spice
 
 layout-image: doc/biquad_layout.png
 

@@ -255,7 +255,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.design")
     parser.add_argument("characterisation", help="build/char/tt.csv")
     parser.add_argument("--output", default="design/filter.spice")
-    parser.add_argument("--extracted", help="build/extracted/biquad.spice: the drawn core's wiring on nodes 1 and 2 replaces the estimate")
+    parser.add_argument("--extracted", help="build/layout/biquad_extracted.spice: the drawn core's wiring on nodes 1 and 2 replaces the estimate")
     args = parser.parse_args(argv)
     try:
         char = read_characterisation(args.characterisation)
