@@ -145,9 +145,8 @@ The psrr and cmrr benches drive the vdd pin, or both inputs in phase, and take t
 1 to 200 MHz at the design trim code, with the drawn core extracted, the other blocks as schematics and no
 mismatch. Any differential output then comes from the core's drawn asymmetry alone. The figure is the
 differential gain over that leak, and its worst point is at 200 MHz on every run, where the filter's own gain has
-fallen. The first figures below come from ``signoff sim signoff/filter.toml psrr cmrr --corner
-tt,ss_1v71_m40,ff_1v89_85`` on the strip core of 1292 by 99 um with Magic's extraction as it stood (the MIM
-overlap still counted).
+fallen. The strip core's figures come from ``signoff sim signoff/filter.toml ac psrr cmrr --corner
+tt,ss_1v71_m40,ff_1v89_85`` on the core of 1294 by 99 um, with the MIM overlap already taken out of its netlist.
 
 .. list-table::
    :header-rows: 1
@@ -160,22 +159,22 @@ overlap still counted).
      - common mode to output, largest (dB)
    * - strip
      - tt
-     - 39.1
-     - -54.2
-     - 44.6
-     - -52.7
+     - 39.3
+     - -54.1
+     - 43.4
+     - -51.8
    * - strip
      - ss_1v71_m40
-     - 40.9
+     - 41.1
      - -57.7
-     - 45.1
-     - -53.8
+     - 43.8
+     - -52.8
    * - strip
      - ff_1v89_85
-     - 38.6
-     - -52.3
-     - 44.4
-     - -51.8
+     - 38.7
+     - -52.1
+     - 43.3
+     - -50.9
 
 Trim range
 ----------
