@@ -17,7 +17,7 @@ print v(xdut.xbiquad.n1p) v(xdut.n2p) v(xdut.n3p) v(outp) v(xdut.vcm) v(xdut.vbn
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
-  ac dec 40 1e6 1e9
+  ac dec 40 1e6 2e9
   let output = v(outp) - v(outn)
   let input = v(inp) - v(inn)
   wrdata ac_code_$code output input

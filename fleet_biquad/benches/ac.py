@@ -1,10 +1,19 @@
+import numpy
+
 from .. import measure
 from ..ngspice import read_table
 from .common import design_parameter, main
 
 CODES = range(8)
 TARGET = 100e6
-STOP = 1e9
+STOP = 2e9
+ALIAS = 300e6
+
+
+def attenuation(frequency, response, at):
+    """Gain at the lowest frequency over the gain at one frequency, in dB."""
+    gain = numpy.interp(numpy.log(at), numpy.log(frequency), measure.decibels(response))
+    return float(measure.decibels(response[0]) - gain)
 
 
 def figures(folder):
@@ -25,6 +34,7 @@ def figures(folder):
         "f3db_design_mhz": cutoffs[design] / 1e6,
         "untrimmed_error_pct": 100 * (cutoffs[design] / TARGET - 1),
         "dc_gain_db": float(measure.decibels(response[0])),
+        "attenuation_300mhz_db": attenuation(frequency, response, ALIAS),
     }
     return found
 
