@@ -51,7 +51,7 @@ crossings:
 	signoff sim benches/crossings.toml char $(BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
 
 plots:
-	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec/ac --output doc/response.png
+	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec --output doc
 
 typical: layout
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt

@@ -1,72 +1,123 @@
-"""make plots: the datasheet's response curves from the ac runs of a sign-off run."""
+"""make plots: the datasheet's curves from the bench folders of a sign-off run and the sweep records."""
 
 import argparse
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
 from . import measure  # noqa: E402
-from .benches.ac import CODES, STOP, TARGET  # noqa: E402
+from .benches.ac import ALIAS, CODES, STOP, TARGET  # noqa: E402
+from .benches.wake import ENABLE  # noqa: E402
+from .benches.wake import STOP as WAKE_STOP  # noqa: E402
 from .ngspice import OutputError, read_table  # noqa: E402
 
-CORNERS = ("ss_1v71_m40", "tt", "ff_1v89_85")
-TEMPERATURES = (-40, 27, 85)
+# each corner at its own temperature
+CORNERS = {"ss_1v71_m40": -40, "tt": 27, "ff_1v89_85": 85}
+SIZE = (6.4, 3.4)
 
 
 def responses(folder):
-    """Frequency and gain in dB at each trim code of one ac run."""
+    """Frequency and complex response at each trim code of one ac run."""
     found = {}
     for code in CODES:
         table = read_table(folder / f"ac_code_{code}", scale_end=STOP)
-        found[code] = (table["frequency"], measure.decibels(table["output"] / table["input"]))
+        found[code] = (table["frequency"], table["output"] / table["input"])
     return found
 
 
 def best(found):
-    cutoffs = [measure.cutoff(frequency, 10 ** (gain / 20)) for frequency, gain in found.values()]
+    cutoffs = [measure.cutoff(frequency, response) for frequency, response in found.values()]
     return measure.best_code(cutoffs, TARGET)
 
 
-def draw(runs, output):
-    figure, (codes, trimmed) = pyplot.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    typical = responses(runs / "tt_temp_27")
-    for code, (frequency, gain) in typical.items():
-        codes.semilogx(frequency, gain, label=f"code {code}")
-    codes.set_title("tt, 27 C, every trim code")
-    for corner in CORNERS:
-        for celsius in TEMPERATURES:
-            found = responses(runs / f"{corner}_temp_{celsius}")
-            code, cutoff = best(found)
-            frequency, gain = found[code]
-            trimmed.semilogx(frequency, gain, label=f"{corner} {celsius} C, code {code}")
-    trimmed.semilogx(frequency, measure.decibels(measure.butterworth(frequency, TARGET)), "k--", label="Butterworth, 100 MHz")
-    trimmed.set_title("best code at every corner")
-    for axes in (codes, trimmed):
-        axes.set_xlim(1e7, STOP)
-        axes.set_ylim(-40, 3)
-        axes.set_xlabel("frequency (Hz)")
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=5.5, loc="lower left")
-    codes.set_ylabel("gain, pins to pins (dB)")
+def group_delay(frequency, response):
+    phase = numpy.unwrap(numpy.angle(response))
+    return -numpy.gradient(phase, 2 * numpy.pi * frequency)
+
+
+def corner_label(corner, celsius, code=None):
+    return f"{corner}, {celsius} C" + (f", code {code}" if code is not None else "")
+
+
+def finish(figure, axes, output, xlabel="frequency (Hz)"):
+    for one in axes:
+        one.set_xlabel(xlabel)
+        one.grid(True, which="both", alpha=0.3)
+        one.legend(fontsize=6)
     figure.tight_layout()
-    figure.savefig(output, dpi=110)
+    figure.savefig(output, dpi=100)
+    pyplot.close(figure)
+    print(f"wrote {output}")
+
+
+def response_plot(spec, output):
+    figure, (gain, delay) = pyplot.subplots(1, 2, figsize=(SIZE[0] * 1.5, SIZE[1]))
+    for corner, celsius in CORNERS.items():
+        found = responses(spec / "ac" / f"{corner}_temp_{celsius}")
+        code, cutoff = best(found)
+        frequency, response = found[code]
+        label = corner_label(corner, celsius, code)
+        gain.semilogx(frequency, measure.decibels(response), label=label)
+        inside = frequency <= TARGET
+        delay.semilogx(frequency[inside], 1e9 * group_delay(frequency, response)[inside], label=label)
+    gain.semilogx(frequency, measure.decibels(measure.butterworth(frequency, TARGET)), "k--", lw=0.8, label="Butterworth, 100 MHz")
+    gain.axvline(ALIAS, color="grey", lw=0.8, ls=":")
+    gain.text(ALIAS * 1.05, -5, "300 MHz", fontsize=6, color="grey")
+    gain.set_xlim(1e6, STOP)
+    gain.set_ylim(-70, 5)
+    gain.set_ylabel("gain, pins to pins (dB)")
+    gain.set_title("response at the best trim code", fontsize=9)
+    delay.set_xlim(1e6, TARGET)
+    delay.set_ylabel("group delay (ns)")
+    delay.set_title("group delay to 100 MHz", fontsize=9)
+    finish(figure, (gain, delay), output)
+
+
+def noise_plot(spec, output):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = read_table(spec / "noise" / corner / "noise.txt")
+        axes.loglog(table["frequency"], 1e9 * table["onoise_spectrum"], label=corner)
+    axes.set_xlim(1e3, 1e9)
+    axes.set_ylabel("differential output noise (nV/rtHz)")
+    axes.set_title("output noise density, design trim code", fontsize=9)
+    finish(figure, (axes,), output)
+
+
+def wake_plot(spec, output):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        table = read_table(spec / "wake" / corner / "wake.txt", scale_end=WAKE_STOP)
+        time = 1e9 * table["time"]
+        colour = f"C{index}"
+        axes.plot(time, table["v(outp)"] - table["v(outn)"], lw=0.6, color=colour, label=f"{corner}, differential")
+        axes.plot(time, (table["v(outp)"] + table["v(outn)"]) / 2, lw=0.8, ls="--", color=colour, label=f"{corner}, common mode")
+    axes.axvline(1e9 * ENABLE, color="grey", lw=0.8, ls=":")
+    axes.set_xlim(0, 1e9 * WAKE_STOP)
+    axes.set_ylabel("output (V)")
+    axes.set_title("wake-up from power-down, 20 MHz tone at 300 mVppd", fontsize=9)
+    finish(figure, (axes,), output, xlabel="time (ns)")
+
+
+PLOTS = {"response": response_plot, "noise": noise_plot, "wake": wake_plot}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.plots")
-    parser.add_argument("runs", help="the ac folder of a sign-off run, build/signoff/filter/spec/ac")
-    parser.add_argument("--output", default="doc/response.png")
+    parser.add_argument("spec", help="the spec folder of a sign-off run, build/signoff/filter/spec")
+    parser.add_argument("--output", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     try:
-        draw(Path(args.runs), args.output)
+        for name, plot in PLOTS.items():
+            plot(Path(args.spec), Path(args.output) / f"{name}.png")
     except (OutputError, measure.MeasureError) as error:
         print(f"make plots: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.output}")
     return 0
 
 
