@@ -8,3 +8,4 @@
 | drawn_cell.spice | a small hierarchy of kit devices, parameters and one subcircuit, for the layout device list tests |
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
+| wired_mim.tcl | a Magic script that draws one 20.24 um MIM of the kit's generator whose two plates also meet as plain metal 4 over metal 3 beside it, for the MIM overlap test |
