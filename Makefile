@@ -4,12 +4,19 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check layout draw extract layout-image crossings plots
+.PHONY: char design typical test check layout draw extract layout-image crossings plots model sweeps
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
 	signoff sim signoff/filter.toml char --corner $(CORNER)
 	@test -s build/char/$(CORNER).csv
+
+# the model fitted to the blocks at one corner against the whole filter's transistors, with the drawn core
+model:
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make model: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
+	@test -s build/layout/biquad.gds || { echo "make model: no drawn core; run make layout" >&2; exit 1; }
+	signoff sim signoff/filter.toml model --corner $(CORNER) --out build/model
+	@sed -n '/^model at /,$$p' build/model/spec/model/$(CORNER)/command.log
 
 build/char/tt.csv: circuit/ota.spice circuit/cmfb.spice circuit/buffer.spice circuit/trim.spice benches/char_ota.sp benches/char_blocks.sp
 	$(MAKE) char CORNER=tt

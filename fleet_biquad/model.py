@@ -1,8 +1,15 @@
-"""Linear model of the whole filter: three integrating nodes, unit transconductors Gm(1 - s tau2), trim arrays and the buffer."""
+"""Linear model of the whole filter: three integrating nodes, unit transconductors Gm(1 - s tau2), trim arrays and the buffer.
+
+The elementary module is that of "Gm/C Filtering", section 3.3. The poles of the normal biquad (omega_0ni, Q_0ni,
+section 4.3) and of the first-order cell (omega_cni, section 8.1) are read from the node admittances at one frequency,
+where the trim switches' loss turns into a conductance and the excess phase of each Gm into tau2.
+"""
 
 import dataclasses
 
 import numpy
+
+from . import poles
 
 # transconductor: (input node, output node, sign of the current into the output)
 TOPOLOGY = {
@@ -33,14 +40,17 @@ class Trim:
 
     unit_capacitance: float  # floating-equivalent of one series pair
     unit_resistance: float  # one switch unit, on
-    off_capacitance: float = 0.0  # what the whole array leaves on the node at code 0
+    off_capacitance: float = 0.0  # what the whole array leaves on the node at every code
+    off_bits: tuple = (0.0, 0.0, 0.0)  # what each bit leaves on the node while its switch is open
 
     def admittance(self, code, s):
         total = self.off_capacitance * s
         for bit in range(3):
+            weight = 2**bit
             if code >> bit & 1:
-                weight = 2**bit
                 total = total + 1 / (1 / (s * weight * self.unit_capacitance) + self.unit_resistance / weight)
+            else:
+                total = total + s * self.off_bits[bit]
         return total
 
 
@@ -84,3 +94,23 @@ class Filter:
 
     def dc_gain(self, code=0):
         return float(abs(self.response([1.0], code)[0]))
+
+    def node(self, node, code, omega):
+        """(capacitance, conductance) of a node at one code and angular frequency, the switches' loss included."""
+        admittance = self.nodes[node].admittance(code, 1j * omega)
+        return admittance.imag / omega, admittance.real
+
+    def gm(self, name):
+        return self.multiples[name] * self.unit.gm
+
+    def biquad_poles(self, code, omega):
+        """(omega_0ni, Q_0ni) of the normal biquad on nodes 1 and 2, each node's loss in its tau1."""
+        (c1, loss1), (c2, loss2) = self.node(1, code, omega), self.node(2, code, omega)
+        omega_0, q_0, eta = poles.normal_biquad(self.gm("gm11"), self.gm("gm12"), self.gm("gm21"), self.gm("gm22"), c1, c2)
+        arguments = (omega_0, q_0, eta, c1 / loss1, c2 / loss2, self.unit.tau2, self.unit.tau2)
+        return poles.omega_0ni(*arguments), poles.q_0ni(*arguments)
+
+    def omega_cni(self, code, omega):
+        """Pole of the first-order cell on node 3."""
+        c3, loss3 = self.node(3, code, omega)
+        return poles.omega_cni(self.gm("gm33") / c3, c3 / loss3, self.unit.tau2)

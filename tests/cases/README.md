@@ -8,3 +8,4 @@
 | drawn_cell.spice | a small hierarchy of kit devices, parameters and one subcircuit, for the layout device list tests |
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
+| core_netlist.spice | a schematic block followed by a small extracted core with wiring on its trim arrays' switch sides, for the model's reading of the core |
