@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -183,3 +184,8 @@ def test_a_cut_whole_filter_table_fails(tmp_path):
     path.write_text(path.read_text()[:-2000])
     with pytest.raises(OutputError):
         bench.ac.figures(tmp_path)
+
+
+def test_the_model_fault_still_applies():
+    done = subprocess.run(["git", "apply", "--check", "tests/faults/model_core_wiring.patch"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
