@@ -71,26 +71,28 @@ class Filter:
     multiples: dict
     buffer_gain: float
     buffer_pole: float  # Hz
+    spread: dict = dataclasses.field(default_factory=dict)  # each transconductor's Gm over its multiple of the unit's
+
+    def gm(self, name):
+        return self.spread.get(name, 1.0) * self.multiples[name] * self.unit.gm
 
     def transconductance(self, name, s):
-        return self.multiples[name] * self.unit.gm * (1 - s * self.unit.tau2)
+        return self.gm(name) * (1 - s * self.unit.tau2)
 
     def response(self, frequency, code):
         """Differential output over differential input at the pins, for each frequency."""
-        result = numpy.empty(len(frequency), complex)
-        for index, s in enumerate(2j * numpy.pi * numpy.asarray(frequency, float)):
-            matrix = numpy.zeros((3, 3), complex)
-            source = numpy.zeros(3, complex)
-            for node in NODES:
-                matrix[node - 1, node - 1] += self.nodes[node].admittance(code, s)
-            for name, (start, end, sign) in TOPOLOGY.items():
-                if start == "in":
-                    source[end - 1] += sign * self.transconductance(name, s)
-                else:
-                    matrix[end - 1, start - 1] -= sign * self.transconductance(name, s)
-            voltages = numpy.linalg.solve(matrix, source)
-            result[index] = voltages[2] * self.buffer_gain / (1 + s / (2 * numpy.pi * self.buffer_pole))
-        return result
+        s = 2j * numpy.pi * numpy.asarray(frequency, float)
+        matrix = numpy.zeros((len(s), 3, 3), complex)
+        source = numpy.zeros((len(s), 3), complex)
+        for node in NODES:
+            matrix[:, node - 1, node - 1] += self.nodes[node].admittance(code, s)
+        for name, (start, end, sign) in TOPOLOGY.items():
+            if start == "in":
+                source[:, end - 1] += sign * self.transconductance(name, s)
+            else:
+                matrix[:, end - 1, start - 1] -= sign * self.transconductance(name, s)
+        voltages = numpy.linalg.solve(matrix, source[..., None])[..., 0]
+        return voltages[:, 2] * self.buffer_gain / (1 + s / (2 * numpy.pi * self.buffer_pole))
 
     def dc_gain(self, code=0):
         return float(abs(self.response([1.0], code)[0]))
@@ -99,9 +101,6 @@ class Filter:
         """(capacitance, conductance) of a node at one code and angular frequency, the switches' loss included."""
         admittance = self.nodes[node].admittance(code, 1j * omega)
         return admittance.imag / omega, admittance.real
-
-    def gm(self, name):
-        return self.multiples[name] * self.unit.gm
 
     def biquad_poles(self, code, omega):
         """(omega_0ni, Q_0ni) of the normal biquad on nodes 1 and 2, each node's loss in its tau1."""

@@ -1,21 +1,27 @@
+import math
+
 from .. import measure
-from ..ngspice import read_table
+from ..ngspice import OutputError, read_table
 from .common import main, supply
 
-TONE = 20e6
-STOP = 400e-9
+SETTLE = 200e-9
 PERIODS = 4
 
 
 def figures(folder):
-    table = read_table(folder / "hd3.txt", scale_end=STOP)
+    table = read_table(folder / "hd3.txt")
     time = table["time"]
+    # the deck writes its tone beside the outputs, so the sweeps can change it
+    tone = float(table["v(tone)"][0])
+    stop = SETTLE + PERIODS / tone
+    if not math.isclose(time[-1], stop, rel_tol=1e-6):
+        raise OutputError(f"hd3.txt ends at {time[-1]:g} s, not at {stop:g} s, four periods of the {tone / 1e6:g} MHz tone after settling")
     output = table["v(outp)"] - table["v(outn)"]
-    current = -measure.uniform(time, table["i(vdd)"], STOP - PERIODS / TONE, STOP, 4096)[1].mean()
-    ends, amplitude, _ = measure.envelope(time, table["v(outp)"], table["v(outn)"], TONE, STOP - PERIODS / TONE)
+    current = -measure.uniform(time, table["i(vdd)"], stop - PERIODS / tone, stop, 4096)[1].mean()
+    ends, amplitude, _ = measure.envelope(time, table["v(outp)"], table["v(outn)"], tone, stop - PERIODS / tone)
     return {
-        "hd3_dbc": measure.harmonic_dbc(time, output, TONE, harmonic=3, periods=PERIODS),
-        "hd2_dbc": measure.harmonic_dbc(time, output, TONE, harmonic=2, periods=PERIODS),
+        "hd3_dbc": measure.harmonic_dbc(time, output, tone, harmonic=3, periods=PERIODS),
+        "hd2_dbc": measure.harmonic_dbc(time, output, tone, harmonic=2, periods=PERIODS),
         "output_vppd": 2 * amplitude[-1],
         "power_mw": 1e3 * supply() * current,
     }
