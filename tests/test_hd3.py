@@ -20,9 +20,10 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
-@pytest.mark.parametrize("tone", [10e6, 20e6])
+@pytest.mark.parametrize("tone", [10e6, 20e6, 30e6])
 def test_third_harmonic_at_the_written_tone(tmp_path, tone):
-    write_run(tmp_path, tone)
+    # at 30 MHz the run ends where ngspice takes the stop time to six digits
+    write_run(tmp_path, tone, stop=float(f"{hd3.SETTLE + hd3.PERIODS / tone:.6g}"))
     found = hd3.figures(tmp_path)
     assert found["hd3_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert found["output_vppd"] == pytest.approx(0.15, rel=0.02)
