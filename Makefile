@@ -18,6 +18,13 @@ model:
 	signoff sim signoff/filter.toml model --corner $(CORNER) --out build/model
 	@sed -n '/^model at /,$$p' build/model/spec/model/$(CORNER)/command.log
 
+# the long jobs, recorded in runs/, with JOBS simulations at a time
+JOBS ?= 2
+
+sweeps:
+	@test -s build/layout/biquad.gds || { echo "make sweeps: no drawn core; run make layout" >&2; exit 1; }
+	$(PYTHON) -m fleet_biquad.sweeps -j $(JOBS)
+
 build/char/tt.csv: circuit/ota.spice circuit/cmfb.spice circuit/buffer.spice circuit/trim.spice benches/char_ota.sp benches/char_blocks.sp
 	$(MAKE) char CORNER=tt
 
