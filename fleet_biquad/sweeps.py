@@ -31,6 +31,8 @@ SAMPLES = 2000
 MISMATCH_SAMPLES = 500
 TRANSISTOR_SAMPLES = 20
 SEED = 1
+# MHz; samples outside fall in the end bins
+HISTOGRAM = (80, 120)
 
 # what each record simulated, for its digest
 FILTER = ["circuit/*.spice", "design/filter.spice", "layout/biquad.tcl", "fleet_biquad/layout.py", "benches/fixture.spice",
@@ -225,7 +227,7 @@ def monte_carlo_record(run):
     transistors = read_row("f3db_mismatch", "f3db_mismatch")
     spread = {"mim": kit_mim_spread(), "unit_gm": unit}
     sizes = fit.read_sizes()
-    drawn = fit.drawn_core(ROOT / "build" / "extracted" / "biquad.spice")
+    drawn = fit.drawn_core(ROOT / "build" / "layout" / "biquad_extracted.spice")
     code = int(sizes["trim_design_code"])
     random = numpy.random.default_rng(SEED)
     untrimmed, trimmed = [], []
@@ -261,6 +263,11 @@ def monte_carlo_record(run):
         ["transistor_mismatch_sigma", transistors, "MHz"],
         ["transistor_mismatch_samples", TRANSISTOR_SAMPLES, "1"],
     ]
+    # samples in each 1 MHz bin
+    edges = numpy.arange(HISTOGRAM[0], HISTOGRAM[1] + 1) * 1e6
+    for name, values in (("untrimmed", untrimmed), ("trimmed", trimmed)):
+        counts, _ = numpy.histogram(numpy.clip(values, edges[0], edges[-1] - 1), edges)
+        rows += [[f"{name}_count_{int(edge / 1e6)}_mhz", int(count), "1"] for edge, count in zip(edges, counts)]
     notes = [f"process from make char at {', '.join(PROCESS_CORNERS)} as -3 and +3 sigma; MIM spread and mismatch from the kit's "
              f"sw_cap_mim_ca, sw_cap_mim_dw and sw_mm_cmim; unit Gm mismatch from {TRANSISTOR_SAMPLES} fixed-seed samples of "
              f"benches/char_ota.sp at tt; cutoffs at the design code {code} (untrimmed) and the best code (trimmed); "
