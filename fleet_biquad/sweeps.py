@@ -35,7 +35,7 @@ SEED = 1
 HISTOGRAM = (80, 120)
 
 # what each record simulated, for its digest
-FILTER = ["circuit/*.spice", "design/filter.spice", "layout/biquad.tcl", "fleet_biquad/layout.py", "benches/fixture.spice",
+FILTER = ["circuit/*.spice", "design/filter.spice", "layout/*.tcl", "fleet_biquad/layout.py", "fleet_biquad/mim_overlap.py", "benches/fixture.spice",
           "signoff/filter.toml", "signoff/filter.limits.toml", "fleet_biquad/sweeps.py", "fleet_biquad/ngspice.py",
           "fleet_biquad/measure.py", "fleet_biquad/benches/common.py"]
 AC = FILTER + ["benches/ac.sp", "fleet_biquad/benches/ac.py"]
