@@ -4,7 +4,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check layout draw extract layout-image crossings plots
+.PHONY: char design typical test check layout draw extract layout-image crossings plots headroom
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
@@ -50,6 +50,13 @@ crossings:
 
 plots:
 	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec/ac --output doc/response.png
+
+# Vds less Vdsat of every saturated device and the overdrive of every switch that is on, at input common modes
+# of 1.0, 1.1 and 1.2 V, on the whole filter's schematic; outside CI, so its configuration is under benches/
+headroom:
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make headroom: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
+	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic --out build/headroom/$(CORNER)
+	$(PYTHON) -m fleet_biquad.headroom --report build/headroom/$(CORNER)/spec/headroom/$(CORNER)
 
 typical: layout
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt
