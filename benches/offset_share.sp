@@ -58,7 +58,7 @@ foreach buffer xbufferp xbuffern
 end
 
 * bias
-foreach part xenn xpdn xiswitch xrefc xref xcasdiode xcasswitch xsinkp1 xsinkp2 xsinkpc1 xsinkpc2 xsinkm xsinkmc xdioden xdiodenc xdiodeb xdiodebc xdetsink xnorn1 xnorn2 xnorn3 xboost xtimern xexpn xclampref xclampn xclampb xclampc xclampcm xclampdet
+foreach part xenn xpdn xiswitch xrefc xref xcasdiode xcasswitch xsinkp1 xsinkp2 xsinkm xdioden xdiodenc xdiodeb xdiodebc xdetsink xnorn1 xnorn2 xnorn3 xboost xtimern xexpn xclampn xclampb xclampc xclampcm xclampdet
   set devices = ( $devices m.xdut.xbias.{$part}.$nfet )
 end
 foreach part xenp xpdp xdiodep xdiodepc1 xdiodepc2 xdiodepc3 xdiodepc4 xmaster1 xmaster2 xmasterc1 xmasterc2 xsourcen1 xsourcen2 xsourcen3 xsourcen4 xsourcenc1 xsourcenc2 xsourcenc3 xsourcenc4 xsourceb1 xsourceb2 xsourceb3 xsourcebc1 xsourcebc2 xsourcebc3 xdetect xnorp1 xnorp2 xnorp3 xtimerp xexpp xdivswitch xclampp xclampm xclampcas

@@ -8,24 +8,25 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference input
-xiswitch iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ body effect leaves 0.15 V of drive at ss, w=2 lifted the pin to 1.6 V
-xrefc nref vcasn nrefc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same finger and density as the reference
-xref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA at 4 uA/um, unit finger of the nmos mirror
+* The switch opens the sources of the reference and its mirrors, where it has the whole supply as gate drive; a series
+* switch at the pin sat at 0.8 V and kept 12 mV of overdrive at ss. In power-down the pin rises to its source's
+* compliance and draws no current, and the mirror gates follow it with no path to vss.
+xrefc iref vcasn nrefc vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same finger and density as the reference
+xref nrefc iref nsource vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA at 4 uA/um, unit finger of the nmos mirror
+xiswitch nsource pdb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 4 mV at 82 uA, the same for every source it carries
 
 * cascode gate bias
 * The reference and line diodes sit at the drain voltage of a tail (about 0.45 V) rather than at their own gate voltage, which would cost 4% of current.
 xrcastop vdd vcasn vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 3 uA, rising with vdd so the drain voltage follows the tails
 xcasdiode vcasn vcasn ncasr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the cascode gate-source voltage, body at the same source level
-xrcas ncasr ncass vss sky130_fd_pr__res_high_po_0p35 l=149 $ 150 kohm sets the mirror drains to 0.39, 0.45 and 0.51 V at ss, tt, ff
+xrcas ncasr ncass vss sky130_fd_pr__res_high_po_0p35 l=125 $ 126 kohm sets the mirror drains to 0.36, 0.42 and 0.47 V at ss, tt, ff, near the tails at 1.1 V input
 xcasswitch ncass pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sinks for the pmos diodes
-xsinkp1 nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA into the vbp diode
-xsinkp2 nsinkp nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsinkpc1 vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsinkpc2 vbp vcasn nsinkp vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xsinkm nsinkm nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the pmos master
-xsinkmc vpm vcasn nsinkm vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* No cascode: vbp and vpm sit 0.37 to 0.74 V above vss, too low for a cascode on a sink that needs 0.13 V.
+xsinkp1 vbp iref nsource vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 40 uA into the vbp diode
+xsinkp2 vbp iref nsource vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsinkm vpm iref nsource vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 uA into the pmos master
 
 * vbp diode
 xdiodep ndiodep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 uA/um, a 20 um finger runs within 1.1% of the 40 um loads
@@ -70,7 +71,7 @@ xrfilterc vbn vbnc vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, 5 ns with 
 * vbp slew boost
 * Without it vbp takes 160 ns at ss, because the 40 uA sink alone must move 7 pF by 1.3 V. A replica of the loads ends the boost once it conducts.
 xdetect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at 0.85 uA/um, below the final 2 uA/um
-xdetsink detect nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA
+xdetsink detect iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA
 xnorp1 nnor detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorp2 nnor2 pd nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorp3 boost expired nnor2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,7 +84,7 @@ xboost vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.
 * Once it expires the boost is off whatever the detector says, so the loop is open in steady state and the
 * operating point cannot settle with the boost on.
 xtimerp timer pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the timer in power-down
-xtimern timer nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA, as the detector's sink
+xtimern timer iref nsource vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA, as the detector's sink; switched, since the timer is precharged in power-down
 xctimer timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF falls 1 V in about 120 ns, well after the detector ends the boost (25 ns)
 xexpp expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, so not at l=0.15
 xexpn expired timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -107,7 +108,6 @@ xrbot9 nd13 vss vss sky130_fd_pr__res_high_po_0p35 l=8
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF with 29 kohm, 15 ns, settles in 90 ns at ss
 
 * power-down clamps
-xclampref nref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the inside of the iref switch
 xclampn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampb vbnb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclampc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

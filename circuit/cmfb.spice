@@ -10,11 +10,11 @@ xcsensen sense outn sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, top plate on
 xcffp vcmfb outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF keeps 74 deg at N = 8, and more would only load the integrating node
 xcffn vcmfb outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, top plate on vcmfb
 * error amplifier
-xmsense dummy sense tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/Id about 12 at 25 uA
-xmref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ diode on the reference side, so a rising node raises vcmfb
+xmsense dummy sense tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 uA/um at 25 uA, for the overdrive that keeps the pair 60 mV out of triode at ss
+xmref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ diode on the reference side, so a rising node raises vcmfb
 xmtail tail vbnc vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=0.5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 50 uA at 4 uA/um
-xmdummy dummy dummy vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ matches the drain voltages of the pair
-xmdiode vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ 25 uA at 2 uA/um, the loads' density
+xmdummy dummy dummy vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=1 ad=5.08 as=5.08 pd=35.58 ps=35.58 $ as the diode, so the pair's drains match
+xmdiode vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=17.5 l=1 ad=5.08 as=5.08 pd=35.58 ps=35.58 $ 1.43 uA/um at 25 uA lifts vcmfb and the pair's drains; the nodes settle 50 to 65 mV under vcm
 * power-down clamps
 xmclampp outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the node at vss, small drain load
 xmclampn outn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the node at vss, small drain load
