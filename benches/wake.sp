@@ -1,4 +1,4 @@
-fleet-biquad wake-up from power-down with a 20 MHz tone applied
+fleet-biquad wake-up from power-down with a 20 MHz tone applied, at the design code and at codes 0 and 7
 .include ../circuit/filter.spice
 .include fixture.spice
 vsource_p source_p 0 dc 1.1 sin(1.1 0.075 20e6)
@@ -13,8 +13,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+save v(outp) v(outn) v(inp) v(inn) v(xdut.vbp) v(xdut.xbias.boost) i(viref_meter)
 tran 50p 1.05u 0 50p
 wrdata wake.txt v(outp) v(outn) v(inp) v(inn)
 wrdata bias.txt v(xdut.vbp) v(xdut.xbias.boost) i(viref_meter)
+
+* the integrating nodes and the trim switch nodes at the ends of the code range
+foreach code 0 7
+  alterparam code = $code
+  reset
+  save none
+  save v(outp) v(outn) v(xdut.xbiquad.n1p) v(xdut.xbiquad.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.n3p) v(xdut.n3n)
+  foreach trim xdut.xbiquad.xtrim1 xdut.xbiquad.xtrim2 xdut.xfirst.xtrim3
+    foreach node a0 b0 a1 b1 a2 b2
+      save v({$trim}.{$node})
+    end
+  end
+  tran 50p 1.05u 0 50p
+  wrdata nodes_code_$code v(outp) v(outn) v(xdut.xbiquad.n1p) v(xdut.xbiquad.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.n3p) v(xdut.n3n)
+  wrdata trim_code_$code v(xdut.xbiquad.xtrim1.a0) v(xdut.xbiquad.xtrim1.b0) v(xdut.xbiquad.xtrim1.a1) v(xdut.xbiquad.xtrim1.b1) v(xdut.xbiquad.xtrim1.a2) v(xdut.xbiquad.xtrim1.b2) v(xdut.xbiquad.xtrim2.a0) v(xdut.xbiquad.xtrim2.b0) v(xdut.xbiquad.xtrim2.a1) v(xdut.xbiquad.xtrim2.b1) v(xdut.xbiquad.xtrim2.a2) v(xdut.xbiquad.xtrim2.b2) v(xdut.xfirst.xtrim3.a0) v(xdut.xfirst.xtrim3.b0) v(xdut.xfirst.xtrim3.a1) v(xdut.xfirst.xtrim3.b1) v(xdut.xfirst.xtrim3.a2) v(xdut.xfirst.xtrim3.b2)
+end
 .endc
 .end

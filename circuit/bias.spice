@@ -1,11 +1,12 @@
 .subckt bias iref en vbn vbnc vbnb vbp vcm pd pdb vdd vss
 
 * enable buffer
-xenn pd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the en pin
-xenp pd en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in power-down, so its leakage does not count
-xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sleep is the power-down inside this block; the pd port follows it but stays high until the loads conduct
+xenn sleep en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the en pin
+xenp sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in power-down, so its leakage does not count
+xpdn pdb sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * A pfet that is off in power-down is never drawn at l=0.15, which leaks about 50 nA/um at ff and 85 C against under 1 pA/um at l=0.35.
-xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp pdb sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference input
 * The switch opens the sources of the reference and its mirrors, where it has the whole supply as gate drive; a series
@@ -68,29 +69,53 @@ xdiodebc vbnb vcasn ndiodeb vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2
 * The cmfb tails draw no gate current, so vbnc is vbn behind a resistor that keeps their kick off the transconductor tails.
 xrfilterc vbn vbnc vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm, 5 ns with the cmfb tail gates
 
+* load release
+* The loads stay off until the tails conduct, or else the integrating nodes run to vdd at wake and overshoot
+* back down, forward-biasing the trim switch junctions. vbp is released once vbn nears its final level.
+xholdp hold pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the loads off from power-down
+xtailsource hold vpm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.4 uA, a narrow finger of the master
+xtailsense hold vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 5.5 uA at the final vbn against the source's 2.4 uA
+xreleasep release hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, so not at l=0.15
+xreleasen release hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * vbp slew boost
 * Without it vbp takes 160 ns at ss, because the 40 uA sink alone must move 7 pF by 1.3 V. A replica of the loads ends the boost once it conducts.
-xdetect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips at 0.85 uA/um, below the final 2 uA/um
+xdetect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trips at 0.28 uA/um, 14% of the final 2 uA/um
 xdetsink detect iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA
 xnorp1 nnor detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnorp2 nnor2 pd nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp2 nnor2 hold nnor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorp3 boost expired nnor2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnorn1 boost detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnorn2 boost pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnorn2 boost hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnorn3 boost expired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xboost vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ a few hundred uA, long so the current spreads less over corners
+
+* node release
+* The integrating nodes stay clamped, and the outputs held, until the boost has brought the loads to conduction:
+* the boost's fast edge on vbp couples through the loads' gate-drain capacitance and would pull free nodes below vss.
+* pd = not ((detect or expired) and release)
+xreadyp1 nready1 detect vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyp2 nready expired nready1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreadyn1 nready detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreadyn2 nready expired vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreadyip ready nready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, so not at l=0.15
+xreadyin ready nready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnandp1 pd ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in power-down
+xnandp2 pd release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on in power-down
+xnandn1 pd ready nnand vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the node and output clamps in a few ns
+xnandn2 nnand release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost timer
 * Once it expires the boost is off whatever the detector says, so the loop is open in steady state and the
 * operating point cannot settle with the boost on.
-xtimerp timer pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the timer in power-down
+xtimerp timer release vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharges the timer until the loads are released
 xtimern timer iref nsource vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1.7 uA, as the detector's sink; switched, since the timer is precharged in power-down
 xctimer timer vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF falls 1 V in about 120 ns, well after the detector ends the boost (25 ns)
 xexpp expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in power-down, so not at l=0.15
 xexpn expired timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode reference
-xdivswitch ndivtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on-resistance under 1% of the upper leg
+xdivswitch ndivtop sleep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ on-resistance under 1% of the upper leg
 xrtop1 ndivtop nd1 vss sky130_fd_pr__res_high_po_0p35 l=8 $ 5 of 14 equal units give the 0.64 ratio, about 14 uA
 xrtop2 nd1 nd2 vss sky130_fd_pr__res_high_po_0p35 l=8
 xrtop3 nd2 nd3 vss sky130_fd_pr__res_high_po_0p35 l=8
@@ -108,12 +133,12 @@ xrbot9 nd13 vss vss sky130_fd_pr__res_high_po_0p35 l=8
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF with 29 kohm, 15 ns, settles in 90 ns at ss
 
 * power-down clamps
-xclampn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampb vbnb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampcm vcm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclampdet detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the boost for the next wake
-xclampp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ returns 7 pF to vdd within tens of ns
+xclampn vbn sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampb vbnb sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampc vbnc sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampcm vcm sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampdet detect sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ arms the boost for the next wake
+xclampp vbp release vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ returns 7 pF to vdd within tens of ns, and holds the loads off at wake
 xclampm vpm pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vcasn is held at vdd, not vss, so the cascodes conduct as soon as iref arrives and the reference cannot lift the pin.
 xclampcas vcasn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

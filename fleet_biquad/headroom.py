@@ -21,13 +21,14 @@ OVERDRIVE_FLOOR = 0.2
 REPORT = "headroom.txt"
 
 # parent instance prefix to its cell
-CELLS = (("xbias", "bias"), ("xbuffer", "buffer"), ("xcmfb", "cmfb"), ("xtrim", "trim"), ("xgm", "ota"))
+CELLS = (("xfirst", "first_order"), ("xbias", "bias"), ("xbuffer", "buffer"), ("xcmfb", "cmfb"), ("xtrim", "trim"), ("xgm", "ota"))
 
 # devices that are switches or logic, by cell; the rest are meant to be saturated
 SWITCHES = {
     "bias": (
         "xenn", "xenp", "xpdn", "xpdp", "xiswitch", "xcasswitch", "xnorp1", "xnorp2", "xnorp3", "xnorn1", "xnorn2",
-        "xnorn3", "xboost", "xtimerp", "xexpp", "xexpn", "xdivswitch", "xclampn", "xclampb", "xclampc",
+        "xnorn3", "xboost", "xtimerp", "xexpp", "xexpn", "xdivswitch", "xholdp", "xreleasep", "xreleasen", "xreadyp1", "xreadyp2", "xreadyn1",
+        "xreadyn2", "xreadyip", "xreadyin", "xnandp1", "xnandp2", "xnandn1", "xnandn2", "xclampn", "xclampb", "xclampc",
         "xclampcm", "xclampdet", "xclampp", "xclampm", "xclampcas",
     ),
     "trim": (
@@ -36,12 +37,21 @@ SWITCHES = {
     ),
     "cmfb": ("xmclampp", "xmclampn", "xmpark"),
     "buffer": ("xhold",),
+    "first_order": (
+        "xcatchswitch", "xwindowp", "xlowset", "xlown1", "xlown2", "xorp1", "xorp2", "xorn1", "xorn2", "xpd3p", "xpd3n",
+    ),
 }
 
-# devices deliberately in triode once the filter has settled
+# devices deliberately in triode, or idle, once the filter has settled
 TRIODE = {
     ("bias", "xdetect"): "the boost's detector, a replica load pulled into triode once vbp conducts",
     ("bias", "xtimern"): "the boost timer's sink, which has discharged the timer once the boost expired",
+    ("bias", "xtailsense"): "the load release's detector, which holds its node low once vbn is up",
+    ("first_order", "xwindown"): "the start-up window's sink, which has discharged the window",
+    ("first_order", "xcatchtail"): "the start-up catch's tail, off behind its switch once the window has closed",
+    ("first_order", "xcatchp"): "the start-up catch, which carries no current once the window has closed",
+    ("first_order", "xcatchn"): "the start-up catch, which carries no current once the window has closed",
+    ("first_order", "xcatchref"): "the start-up catch, which carries no current once the window has closed",
 }
 
 DEVICE = re.compile(r"@(m\.xdut\.[^\[\s]*\.msky130_fd_pr__[np]fet\w*)\[id\]")
@@ -175,7 +185,7 @@ def format_report(rows, common_modes=INPUT_COMMON_MODES):
             lines.append(f"{short(name):<{width}} {' '.join(cells)}{mark}")
     triode = [name for name in sorted(rows) if rows[name][0] == "triode"]
     if triode:
-        lines += ["", "deliberately in triode"]
+        lines += ["", "deliberately in triode or idle"]
         lines += [f"{short(name):<{width}} {rows[name][1][common_modes[0]][2]}" for name in triode]
     return "\n".join(lines)
 

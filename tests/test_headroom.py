@@ -37,7 +37,7 @@ def test_report_of_the_made_up_run():
     assert headroom.least(rows, "switch") == pytest.approx(1.7095 - 0.7907, abs=1e-3)
     text = headroom.format_report(rows)
     assert "xbias.xclampn" in text and "off" in text
-    assert "deliberately in triode" in text
+    assert "deliberately in triode or idle" in text
 
 
 def test_a_thin_margin_is_flagged_and_fails_the_report(tmp_path):

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy
 import pytest
 
-from fleet_biquad.benches.wake import excursion_before, last_fall, rising_edges, window_mean
+from fleet_biquad.benches.wake import (excursion_before, from_first_reach, last_fall, on_state_trim_nodes, rising_edges,
+                                       window_mean, windows)
 from fleet_biquad.measure import MeasureError
+from fleet_biquad.ngspice import read_table
 
 TIME = numpy.linspace(0, 100e-9, 1001)
 
@@ -48,3 +52,59 @@ def test_window_mean_weights_by_time():
     assert window_mean(time, signal, 1.0) == pytest.approx((0.5 * 0.1 + 0.9) / 1.0)
     with pytest.raises(MeasureError):
         window_mean(time, signal, 2.0)
+
+
+CASES = Path(__file__).parent / "cases" / "wake"
+
+
+def table(name):
+    return read_table(CASES / name, scale_end=1.05e-6)
+
+
+def test_a_clean_start_up_breaks_no_window():
+    result, broken = windows(table("nodes_clean.txt"), table("trims_clean.txt"), 7, 1.71)
+    assert broken == []
+    assert result["n1_least_v_code7"] >= 0.6
+    assert result["n2_greatest_v_code7"] < 1.6
+    assert result["node_least_v_code7"] == pytest.approx(0.0)
+    assert result["trim_least_v_code7"] == pytest.approx(0.0)
+    assert result["trim_greatest_v_code7"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_the_window_opens_at_the_first_reach_of_its_floor():
+    time = numpy.array([0, 40e-9, 60e-9, 80e-9, 100e-9])
+    assert from_first_reach(time, numpy.array([0, 0, 0.3, 0.7, 0.65]), 0.6, 50e-9) == pytest.approx((0.65, 0.7))
+    with pytest.raises(MeasureError, match="never reaches"):
+        from_first_reach(time, numpy.array([0, 0.9, 0.3, 0.5, 0.5]), 0.6, 50e-9)
+
+
+def test_an_overshoot_past_the_ceiling_is_caught():
+    _, broken = windows(table("nodes_overshoot.txt"), table("trims_clean.txt"), 7, 1.71)
+    assert len(broken) == 1 and "n2 leaves" in broken[0]
+
+
+def test_a_dip_below_vss_before_the_window_opens_is_a_forward_junction():
+    result, broken = windows(table("nodes_dipped.txt"), table("trims_clean.txt"), 0, 1.71)
+    assert result["node_least_v_code0"] == pytest.approx(-0.18)
+    assert result["n3_least_v_code0"] >= 0.6
+    assert len(broken) == 1 and "forward-biases a junction" in broken[0]
+
+
+def test_a_negative_on_state_trim_node_is_caught():
+    result, broken = windows(table("nodes_clean.txt"), table("trims_negative.txt"), 7, 1.71)
+    assert result["trim_least_v_code7"] < -0.1
+    assert len(broken) == 1 and "trim node" in broken[0]
+
+
+def test_off_state_trim_nodes_are_not_judged():
+    result, broken = windows(table("nodes_clean.txt"), table("trims_negative.txt"), 3, 1.71)
+    assert broken == [] and "trim_least_v_code3" in result
+    result, broken = windows(table("nodes_clean.txt"), table("trims_negative.txt"), 0, 1.71)
+    assert broken == [] and "trim_least_v_code0" not in result
+
+
+def test_on_state_nodes_follow_the_code():
+    assert on_state_trim_nodes(0) == []
+    assert len(on_state_trim_nodes(7)) == 18
+    assert on_state_trim_nodes(4) == ["v(xdut.xbiquad.xtrim1.a2)", "v(xdut.xbiquad.xtrim1.b2)", "v(xdut.xbiquad.xtrim2.a2)",
+                                       "v(xdut.xbiquad.xtrim2.b2)", "v(xdut.xfirst.xtrim3.a2)", "v(xdut.xfirst.xtrim3.b2)"]

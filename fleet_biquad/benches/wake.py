@@ -1,13 +1,26 @@
+import sys
+
 import numpy
 
 from .. import measure
-from ..ngspice import read_table
-from .common import main, supply
+from ..ngspice import OutputError, read_table
+from .common import report, run_folder, supply
 
 TONE = 20e6
 ENABLE = 50e-9
 STOP = 1.05e-6
 SPARE = 100e-9
+CODES = (0, 7)
+# the integrating nodes may not leave this window once they first reach its floor after enable
+WINDOW = (0.6, 1.6)
+# no junction forward-biased by more than this
+FORWARD = 0.1
+NODES = {
+    "n1": ("v(xdut.xbiquad.n1p)", "v(xdut.xbiquad.n1n)"),
+    "n2": ("v(xdut.n2p)", "v(xdut.n2n)"),
+    "n3": ("v(xdut.n3p)", "v(xdut.n3n)"),
+}
+TRIMS = ("xdut.xbiquad.xtrim1", "xdut.xbiquad.xtrim2", "xdut.xfirst.xtrim3")
 
 
 def excursion_before(time, outputs, stop):
@@ -50,6 +63,57 @@ def window_mean(time, signal, start):
     return float(numpy.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def from_first_reach(time, signal, level, start):
+    """Least and greatest of the signal from the time it first reaches the level after start to the end."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    reached = numpy.nonzero((time >= start) & (signal >= level))[0]
+    if not len(reached):
+        raise measure.MeasureError(f"the signal never reaches {level:g} V after {start:g} s")
+    held = signal[reached[0]:]
+    return float(held.min()), float(held.max())
+
+
+def extremes(time, signal, start):
+    """Least and greatest of the signal from start to the end."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    after = time >= start
+    if after.sum() < 2:
+        raise measure.MeasureError(f"the run holds fewer than two points after {start:g} s")
+    return float(signal[after].min()), float(signal[after].max())
+
+
+def on_state_trim_nodes(code):
+    """The switch nodes of the trim bits that the code turns on, in every trim array."""
+    return [f"v({trim}.{side}{bit})" for trim in TRIMS for bit in range(3) if code >> bit & 1 for side in "ab"]
+
+
+def windows(nodes, trims, code, vdd):
+    """Least and greatest voltages of one code's integrating and on-state trim nodes, and the windows they break."""
+    time = nodes["time"]
+    result, broken, lowest, highest = {}, [], [], []
+    for name, sides in NODES.items():
+        held = [from_first_reach(time, nodes[side], WINDOW[0], ENABLE) for side in sides]
+        least, greatest = min(low for low, _ in held), max(high for _, high in held)
+        result[f"{name}_least_v_code{code}"], result[f"{name}_greatest_v_code{code}"] = least, greatest
+        if least < WINDOW[0] or greatest > WINDOW[1]:
+            broken.append(f"code {code}: {name} leaves {WINDOW[0]} to {WINDOW[1]} V ({least:.3f} to {greatest:.3f} V)")
+        for side in sides:
+            low, high = extremes(time, nodes[side], ENABLE)
+            lowest.append(low)
+            highest.append(high)
+    result[f"node_least_v_code{code}"], result[f"node_greatest_v_code{code}"] = min(lowest), max(highest)
+    if min(lowest) < -FORWARD or max(highest) > vdd + FORWARD:
+        broken.append(f"code {code}: an integrating node forward-biases a junction ({min(lowest):.3f} to {max(highest):.3f} V)")
+    switched = on_state_trim_nodes(code)
+    if switched:
+        found = [extremes(trims["time"], trims[node], ENABLE) for node in switched]
+        least, greatest = min(low for low, _ in found), max(high for _, high in found)
+        result[f"trim_least_v_code{code}"], result[f"trim_greatest_v_code{code}"] = least, greatest
+        if least < -FORWARD:
+            broken.append(f"code {code}: an on-state trim node forward-biases its switch junction ({least:.3f} V)")
+    return result, broken
+
+
 def figures(folder):
     table = read_table(folder / "wake.txt", scale_end=STOP)
     time = table["time"]
@@ -73,5 +137,34 @@ def figures(folder):
     }
 
 
+def codes(folder, vdd):
+    """The start-up figures at each end of the code range, and every window broken."""
+    result, broken = {}, []
+    for code in CODES:
+        nodes = read_table(folder / f"nodes_code_{code}", scale_end=STOP)
+        trims = read_table(folder / f"trim_code_{code}", scale_end=STOP)
+        ends, amplitude, common = measure.envelope(nodes["time"], nodes["v(outp)"], nodes["v(outn)"], TONE, ENABLE)
+        result[f"wake_ns_code{code}"] = 1e9 * (measure.settling_time(ends, amplitude, common, SPARE) - ENABLE)
+        found, failed = windows(nodes, trims, code, vdd)
+        result |= found
+        broken += failed
+    return result, broken
+
+
+def main():
+    """Print every figure; a broken start-up window fails the run after the figures are out."""
+    try:
+        folder = run_folder()
+        result = figures(folder)
+        found, broken = codes(folder, supply())
+        report(result | found)
+    except (OutputError, measure.MeasureError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for reason in broken:
+        print(f"error: {reason}", file=sys.stderr)
+    return 1 if broken else 0
+
+
 if __name__ == "__main__":
-    main(figures)
+    sys.exit(main())
