@@ -19,6 +19,8 @@ wrdata wake.txt v(outp) v(outn) v(inp) v(inn)
 wrdata bias.txt v(xdut.vbp) v(xdut.xbias.boost) i(viref_meter)
 
 * the integrating nodes and the trim switch nodes at the ends of the code range
+* A trim node is saved under its schematic name and under the extracted core's flat one; only the name
+* that the simulated netlist has is kept, and the raw file holds whichever that is.
 foreach code 0 7
   alterparam code = $code
   reset
@@ -26,12 +28,12 @@ foreach code 0 7
   save v(outp) v(outn) v(xdut.xbiquad.n1p) v(xdut.xbiquad.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.n3p) v(xdut.n3n)
   foreach trim xdut.xbiquad.xtrim1 xdut.xbiquad.xtrim2 xdut.xfirst.xtrim3
     foreach node a0 b0 a1 b1 a2 b2
-      save v({$trim}.{$node})
+      save v({$trim}.{$node}) v({$trim}_{$node})
     end
   end
   tran 50p 1.05u 0 50p
   wrdata nodes_code_$code v(outp) v(outn) v(xdut.xbiquad.n1p) v(xdut.xbiquad.n1n) v(xdut.n2p) v(xdut.n2n) v(xdut.n3p) v(xdut.n3n)
-  wrdata trim_code_$code v(xdut.xbiquad.xtrim1.a0) v(xdut.xbiquad.xtrim1.b0) v(xdut.xbiquad.xtrim1.a1) v(xdut.xbiquad.xtrim1.b1) v(xdut.xbiquad.xtrim1.a2) v(xdut.xbiquad.xtrim1.b2) v(xdut.xbiquad.xtrim2.a0) v(xdut.xbiquad.xtrim2.b0) v(xdut.xbiquad.xtrim2.a1) v(xdut.xbiquad.xtrim2.b1) v(xdut.xbiquad.xtrim2.a2) v(xdut.xbiquad.xtrim2.b2) v(xdut.xfirst.xtrim3.a0) v(xdut.xfirst.xtrim3.b0) v(xdut.xfirst.xtrim3.a1) v(xdut.xfirst.xtrim3.b1) v(xdut.xfirst.xtrim3.a2) v(xdut.xfirst.xtrim3.b2)
+  write trim_code_{$code}.raw
 end
 .endc
 .end

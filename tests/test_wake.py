@@ -1,12 +1,14 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
 import pytest
 
-from fleet_biquad.benches.wake import (excursion_before, from_first_reach, last_fall, on_state_trim_nodes, rising_edges,
-                                       window_mean, windows)
+from fleet_biquad.benches.wake import (excursion_before, from_first_reach, last_fall, on_state_trim_nodes, read_raw,
+                                       rising_edges, trim_nodes, window_mean, windows)
 from fleet_biquad.measure import MeasureError
-from fleet_biquad.ngspice import read_table
+from fleet_biquad.ngspice import OutputError, read_table
 
 TIME = numpy.linspace(0, 100e-9, 1001)
 
@@ -108,3 +110,43 @@ def test_on_state_nodes_follow_the_code():
     assert len(on_state_trim_nodes(7)) == 18
     assert on_state_trim_nodes(4) == ["v(xdut.xbiquad.xtrim1.a2)", "v(xdut.xbiquad.xtrim1.b2)", "v(xdut.xbiquad.xtrim2.a2)",
                                        "v(xdut.xbiquad.xtrim2.b2)", "v(xdut.xfirst.xtrim3.a2)", "v(xdut.xfirst.xtrim3.b2)"]
+
+
+@pytest.fixture(scope="module")
+def raw_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    shutil.copy(CASES / "raw_file.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "raw_file.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    if done.returncode:
+        pytest.fail(f"ngspice failed on raw_file.sp: {done.stdout[-400:]}")
+    return folder / "raw_file.raw"
+
+
+def test_raw_file_holds_the_saved_vectors(raw_run):
+    vectors = read_raw(raw_run, scale_end=20e-9)
+    assert set(vectors) == {"time", "v(in)", "v(out)"}
+    assert vectors["v(in)"].max() == pytest.approx(1)
+
+
+def test_raw_file_cut_short_fails(raw_run, tmp_path):
+    (tmp_path / "cut.raw").write_bytes(raw_run.read_bytes()[:-100])
+    with pytest.raises(OutputError, match="cut off"):
+        read_raw(tmp_path / "cut.raw")
+    with pytest.raises(OutputError, match="not at"):
+        read_raw(raw_run, scale_end=30e-9)
+
+
+def test_trim_nodes_take_either_name():
+    time = numpy.linspace(0, 1, 5)
+    schematic = {"time": time, **{name: time for name in on_state_trim_nodes(7)}}
+    assert set(trim_nodes(schematic)) == {"time", *on_state_trim_nodes(7)}
+    flat = {"time": time}
+    for name in on_state_trim_nodes(7):
+        flat[name.replace(".xtrim1.", ".xtrim1_").replace(".xtrim2.", ".xtrim2_")] = time
+    assert set(trim_nodes(flat)) == {"time", *on_state_trim_nodes(7)}
+    del flat["v(xdut.xbiquad.xtrim2_b1)"]
+    with pytest.raises(OutputError, match="absent"):
+        trim_nodes(flat)
+    schematic["v(xdut.xbiquad.xtrim1_a0)"] = time
+    with pytest.raises(OutputError, match="both names"):
+        trim_nodes(schematic)

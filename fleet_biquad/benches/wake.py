@@ -1,3 +1,4 @@
+import re
 import sys
 
 import numpy
@@ -61,6 +62,42 @@ def window_mean(time, signal, start):
     if inside.sum() < 2:
         raise measure.MeasureError(f"the run holds fewer than two points after {start:g} s")
     return float(numpy.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def read_raw(path, scale_end=None):
+    """The vectors of a binary ngspice raw file of one real analysis, by name, checked as read_table checks a table."""
+    if not path.is_file():
+        raise OutputError(f"{path}: no such file")
+    data = path.read_bytes()
+    head, binary, body = data.partition(b"Binary:\n")
+    if not binary:
+        raise OutputError(f"{path}: no binary section")
+    text = head.decode(errors="replace")
+    counts = re.search(r"No\. Variables: (\d+)\s+No\. Points: (\d+)", text)
+    if not counts or "Flags: real" not in text:
+        raise OutputError(f"{path}: not a raw file of one real analysis")
+    variables, points = int(counts[1]), int(counts[2])
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", text.split("Variables:", 1)[1], re.M)
+    if len(names) != variables or len(body) != 8 * variables * points or points < 2:
+        raise OutputError(f"{path}: cut off or malformed")
+    values = numpy.frombuffer(body, "<f8").reshape(points, variables)
+    if not numpy.all(numpy.isfinite(values)) or not numpy.all(numpy.diff(values[:, 0]) > 0):
+        raise OutputError(f"{path}: a value is not finite or the time does not rise")
+    if scale_end is not None and not numpy.isclose(values[-1, 0], scale_end, rtol=1e-6, atol=0):
+        raise OutputError(f"{path}: ends at {values[-1, 0]:g} s, not at {scale_end:g} s")
+    return {name: values[:, column] for column, name in enumerate(names)}
+
+
+def trim_nodes(vectors):
+    """The trim switch nodes under their schematic names, whether the run saved them so or flat (x1/n as x1_n)."""
+    found = {"time": vectors["time"]}
+    for name in on_state_trim_nodes(7):
+        flat = re.sub(r"\.(xtrim\d)\.", r".\1_", name)
+        present = [vectors[key] for key in (name, flat) if key in vectors]
+        if len(present) != 1:
+            raise OutputError(f"{name}: {'absent' if not present else 'saved under both names'} in the run")
+        found[name] = present[0]
+    return found
 
 
 def from_first_reach(time, signal, level, start):
@@ -142,7 +179,7 @@ def codes(folder, vdd):
     result, broken = {}, []
     for code in CODES:
         nodes = read_table(folder / f"nodes_code_{code}", scale_end=STOP)
-        trims = read_table(folder / f"trim_code_{code}", scale_end=STOP)
+        trims = trim_nodes(read_raw(folder / f"trim_code_{code}.raw", scale_end=STOP))
         ends, amplitude, common = measure.envelope(nodes["time"], nodes["v(outp)"], nodes["v(outn)"], TONE, ENABLE)
         result[f"wake_ns_code{code}"] = 1e9 * (measure.settling_time(ends, amplitude, common, SPARE) - ENABLE)
         found, failed = windows(nodes, trims, code, vdd)
