@@ -14,8 +14,9 @@ xcmfb3 n3p n3n vcm vbnc vcmfb3 pd3 pdb vdd vss cmfb
 
 * start-up catch on node 2
 * Node 2's tails conduct only once node 1 is up, so at wake its loads would run it to vdd. For a few hundred
-* ns after enable a pair pulls node 2 down wherever its common mode rises past vcm, and node 1 then comes up
-* under its own CMFB. The catch is off in operation and leaves only its devices' capacitance on node 2.
+* ns after enable a pair pulls node 2 down wherever its common mode rises past a level a little under vcm,
+* and node 1 then comes up under its own CMFB. The catch is off in operation and leaves only its devices'
+* capacitance on node 2.
 xcatchp inp inp catchsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with its twin twice the reference, so it holds node 2 below vcm
 xcatchn inn inn catchsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with its twin twice the reference, so it holds node 2 below vcm
 xcatchref vdd vcm catchsource vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ at twice the pair's density
@@ -23,7 +24,7 @@ xcatchtail catchsource vbn catchtail vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 ad=
 xcatchswitch catchtail window vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns off gradually as the window falls
 xwindowp window pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the window open in power-down
 xwindown window vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.8 uA once the tails are up
-xcwindow window vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the window closes 200 to 300 ns after the tails are up
+xcwindow window vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, the window closes 250 to 400 ns after enable
 
 * node 3 release
 * Node 3 stays clamped until both sides of node 2 conduct, so its forward units are on when it rises and do
