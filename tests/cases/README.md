@@ -9,4 +9,4 @@
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
 | headroom/ | a display listing and three operating points (1.0, 1.1 and 1.2 V input common mode) of five filter devices, cut from a headroom run at ss_1v71_m40, for the headroom report tests |
-| wake/ | made-up start-up waveforms of the integrating and trim switch nodes (clean, an overshoot past 1.6 V, a dip below vss, a negative trim node), written by make_waveforms.py there, for the wake window tests |
+| wake/ | raw_file.sp, a deck whose binary raw file the raw reader tests read, and made-up start-up waveforms of the integrating and trim switch nodes (clean, an overshoot past 1.6 V, a dip below vss, a negative trim node), written by make_waveforms.py there, for the wake window tests |
