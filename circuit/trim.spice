@@ -20,10 +20,9 @@ xinv2d g2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xc0p p a0 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc0n n b0 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xs0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-* weak pull-downs only define the switch's level, since the switch sits at the differential virtual ground;
-* at l=8 they discharge the node slowly enough that the node's settling at wake does not take it below vss
-xd0a a0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd0b b0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* weak pull-downs only define the switch's level, since the switch sits at the differential virtual ground
+xd0a a0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd0b b0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 1
 xc1p1 p a1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
@@ -32,8 +31,8 @@ xc1n1 n b1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc1n2 n b1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xs1a a1 g1 b1 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs1b a1 g1 b1 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-xd1a a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1b b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1a a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1b b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 2
 xc2p1 p a2 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
@@ -48,6 +47,6 @@ xs2a a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w}
 xs2b a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs2c a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs2d a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-xd2a a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2b b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2a a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2b b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends trim
