@@ -10,3 +10,5 @@
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
 | wired_mim.tcl | a Magic script that draws one 20.24 um MIM of the kit's generator whose two plates also meet as plain metal 4 over metal 3 beside it, for the MIM overlap test |
 | core_netlist.spice | a schematic block followed by a small extracted core with wiring on its trim arrays' switch sides, for the model's reading of the core |
+| headroom/ | a display listing and three operating points (1.0, 1.1 and 1.2 V input common mode) of five filter devices, cut from a headroom run at ss_1v71_m40, for the headroom report tests |
+| wake/ | raw_file.sp, a deck whose binary raw file the raw reader tests read, and made-up start-up waveforms of the integrating and trim switch nodes (clean, an overshoot past 1.6 V, a dip below vss, a negative trim node), written by make_waveforms.py there, for the wake window tests |
