@@ -20,9 +20,10 @@ xinv2d g2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xc0p p a0 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc0n n b0 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xs0 a0 g0 b0 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-* weak pull-downs only define the switch's level, since the switch sits at the differential virtual ground
-xd0a a0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd0b b0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-downs define the switch's level, since the switch sits at the differential virtual ground
+* At l = 1 they hold the on-state switch nodes above -0.1 V while the integrating nodes fall at wake; l = 4 let them reach -0.11 V.
+xd0a a0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd0b b0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 1
 xc1p1 p a1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
@@ -31,8 +32,8 @@ xc1n1 n b1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xc1n2 n b1 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
 xs1a a1 g1 b1 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs1b a1 g1 b1 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-xd1a a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd1b b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1a a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd1b b1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 2
 xc2p1 p a2 sky130_fd_pr__cap_mim_m3_1 w={cunit_w} l={cunit_l}
@@ -47,6 +48,6 @@ xs2a a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w}
 xs2b a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs2c a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
 xs2d a2 g2 b2 vss sky130_fd_pr__nfet_01v8 w={switch_w} l=0.15 ad={0.29*switch_w} as={0.29*switch_w} pd={2*switch_w+0.58} ps={2*switch_w+0.58}
-xd2a a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd2b b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2a a2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xd2b b2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends trim

@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from fleet_biquad.benches.wake import (excursion_before, from_first_reach, last_fall, on_state_trim_nodes, read_raw,
-                                       rising_edges, trim_nodes, window_mean, windows)
+                                       rising_edges, startup, trim_nodes, window_mean, windows)
 from fleet_biquad.measure import MeasureError
 from fleet_biquad.ngspice import OutputError, read_table
 
@@ -150,3 +150,17 @@ def test_trim_nodes_take_either_name():
     schematic["v(xdut.xbiquad.xtrim1_a0)"] = time
     with pytest.raises(OutputError, match="both names"):
         trim_nodes(schematic)
+
+
+def test_startup_figures_take_the_worst_of_both_codes():
+    found = {}
+    for code, (low, high, trim) in {0: (0.62, 1.2, None), 7: (0.7, 1.55, -0.107)}.items():
+        for node in ("n1", "n2", "n3"):
+            found[f"{node}_least_v_code{code}"], found[f"{node}_greatest_v_code{code}"] = low, high
+        found[f"node_least_v_code{code}"], found[f"node_greatest_v_code{code}"] = -0.02, high
+        if trim is not None:
+            found[f"trim_least_v_code{code}"] = trim
+    result = startup(found, 1.71)
+    assert result["startup_least_v"] == 0.62
+    assert result["startup_greatest_v"] == 1.55
+    assert result["forward_bias_v"] == pytest.approx(0.107)
