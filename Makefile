@@ -4,7 +4,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check layout draw extract layout-image crossings plots model sweeps headroom
+.PHONY: char design typical test check layout draw extract layout-image crossings plots model sweeps headroom junctions
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
@@ -73,6 +73,10 @@ headroom:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make headroom: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic --out build/headroom/$(CORNER)
 	$(PYTHON) -m fleet_biquad.headroom --report build/headroom/$(CORNER)/spec/headroom/$(CORNER)
+
+# the follower's well junction expressions against the kit's diodes, in small signal
+junctions:
+	signoff sim benches/headroom.toml junctions --corner $(CORNER) --out build/junctions
 
 typical: layout
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt

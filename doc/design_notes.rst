@@ -57,6 +57,26 @@ Density convention
    6 to 9% less than a 26 um one and a 1 um PMOS finger 22% more than a 40 um one. The mirror fingers were made
    5 um or wider, and the CMFB absorbs what remains.
 
+Headroom
+   ``make headroom CORNER=X`` reads Vds less Vdsat of every device meant to be saturated and the overdrive of every
+   switch that is on, from operating points at 1.0, 1.1 and 1.2 V input common mode on the schematic. Before the
+   repairs it flagged the sink cascodes (-102.9 mV at ss_1v71_m40, their drains at vbp and vpm), the CMFB sense pair
+   (-2.2 mV at 1.0 V, ss_1v71_m40), three mirror cascodes at ff_1v89_85 (33 mV) and the IREF switch (13.2 mV of
+   overdrive at ss_1v71_m40). The sink cascodes went, the cascode resistor fell from 150 to 126 kohm, the CMFB pair
+   was narrowed to 10 uA/um with its PMOS diode and dummy widened to 1.43 uA/um, and the IREF switch moved to the
+   common source of the reference and its mirrors. After the repairs the least margins are 122.7, 59.6 and 77.5 mV
+   and the least switch overdrive 346.2, 219.1 and 469.2 mV at tt, ss_1v71_m40 and ff_1v89_85.
+
+Start-up order
+   At wake the PMOS loads came up before the tails and the CMFB, so the integrating nodes ran to the rail and back
+   and the on-state trim nodes reached -0.27 V. The bias block now holds vbp until vbn nears its level, keeps the
+   power-down clamps on until the loads conduct (the boost's fast edge on vbp otherwise pulled free nodes below
+   vss through the loads' gate-drain capacitance), and the first-order cell holds node 2 with a time-windowed catch
+   until node 1 is up and releases node 3 after node 2. On the extracted core the on-state trim nodes of node 2
+   still reached -0.107 to -0.110 V at code 7, driven below vss by the node's fall through the trim capacitors. Longer
+   pull-downs (l = 8) made it worse (-0.104 to -0.115 V). At l = 1 the pull-downs hold them at -0.063 to -0.072 V.
+   Wake grew from 172 ns to 232 to 246 ns.
+
 Buffer
 ------
 
@@ -68,9 +88,12 @@ Well diode
    The kit's isolated p-well to deep n-well diode on the follower's output stalled ngspice's transient with
    'timestep too small' 27 to 41 ns after enable at tt in the wake bench. Four attempts failed: both kit diodes
    with the default integration (stall at 81.3 ns), with ``method=gear`` (78.8 ns), with a 20 ps largest step
-   (76.6 ns), and with only the p-well diode left (91.3 ns). Fixed capacitances of the planned wells stand in,
-   54 fF from the output to VDD and 48 fF from VDD to VSS, read from an ac run of the kit diodes at tt and their
-   reverse bias. Their voltage dependence is not modelled and stands in ``signoff/pending``.
+   (76.6 ns), and with only the p-well diode left (91.3 ns). Fixed capacitances of 54 and 48 fF stood in after
+   that. The fifth attempt holds: each junction is a charge expression (a ``Q=`` capacitor) of the kit diode's own
+   area and perimeter capacitance, built-in potential, grading and temperature terms at the corner. The wake
+   transient converges at every corner, schematic and extracted, and ``signoff sim benches/headroom.toml
+   junctions --corner X`` puts the expression within 0.47% of the kit diode from 0 V to VDD at each corner (77.97 fF
+   at 0 V and 53.08 fF at the output's bias for the p-well at tt).
 
 Outputs in power-down
    With EN low the follower gate and the sink were both off, so the sampling clock pumped the outputs to as much

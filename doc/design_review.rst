@@ -131,3 +131,41 @@ and temperature, and the wake waveforms at all three corners.
      - low
      - Every such device is a repeated instance.
      - offset run of 20 samples; ``make offset-share``.
+   * - R16
+     - Magic's extraction counts metal 4 over metal 3 across every MIM although the top plate lies between,
+       36.7 fF on a lone 20.24 um MIM (4.4%). About 73 fF of node 1's wiring was this, and the design sized on
+       it, so silicon would sit 3 to 4% higher in cutoff than the signed-off netlist.
+     - high
+     - Sign-off, the design, the model and every bench read the project's own netlist
+       (``extracted = "$core_netlist"``): Magic's, less what a lone MIM of each drawn size gets between its own
+       plates, by ``fleet_biquad/mim_overlap.py`` in ``make extract``. It takes about 500 fF off 33 net pairs.
+     - ``tests/test_mim_overlap.py`` on a lone extracted MIM, alone and with plain metal 4 over metal 3 beside it:
+       the plate coupling goes and nothing else changes; every row on that netlist.
+   * - R21
+     - The bias cascodes xsinkpc and xsinkmc ran in triode (Vds 0.038 V against Vdsat 0.141 V at ss_1v71_m40),
+       their drains at vbp and vpm.
+     - medium
+     - The cascodes are gone and the sinks drain straight into vbp and vpm; the mirror cascode resistor went
+       from 150 to 126 kohm so the remaining cascodes keep their margin at ff_1v89_85.
+     - ``make headroom CORNER=X`` at the three corners and 1.0, 1.1 and 1.2 V input common mode, nothing flagged.
+   * - R22
+     - The CMFB error amplifier's sense pair had 8 to 12 mV above Vdsat at ss_1v71_m40 and entered triode at
+       1.0 V input common mode.
+     - medium
+     - The pair runs at 10 uA/um (w = 2.5) and the PMOS diode and its dummy at 1.43 uA/um (w = 17.5), which
+       leaves 59.6 mV at the worst point.
+     - ``make headroom`` at 1.0 and 1.2 V input common mode.
+   * - R23
+     - At wake the integrating nodes swung near rail to rail and the on-state trim nodes reached -0.27 V,
+       because the PMOS loads came up before the tails and the CMFB.
+     - medium
+     - A start-up order in the bias and first-order cell: vbp is held until vbn is up, the power-down
+       clamps release once the loads conduct, a time-windowed catch holds node 2 until node 1 is up, and node 3
+       is released after node 2. The trim pull-downs were shortened to l = 1 to hold the on-state switch nodes.
+     - wake bench at codes 0 and 7 and rows ``startup_node_low``, ``startup_node_high`` and
+       ``startup_forward_bias`` at every corner.
+   * - R24
+     - The IREF switch had 12 mV of overdrive at ss_1v71_m40 against a comment claiming 0.15 V.
+     - low
+     - The switch opens the common source of the reference and its mirrors, with full gate drive.
+     - ``make headroom`` switch overdrive, flagged under 200 mV.
