@@ -17,7 +17,8 @@ build/char/tt.csv: circuit/ota.spice circuit/cmfb.spice circuit/buffer.spice cir
 design: build/char/tt.csv
 	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --output design/filter.spice
 
-# the biquad core: draw, match and extract it, design again with its extracted wiring, then draw and extract the result
+# the biquad core: draw, match and extract it, design again with its extracted wiring, then draw and extract the result,
+# and print each integrating node's wiring and each differential pair's capacitance side by side
 CORE_NETLISTS := design/filter.spice circuit/ota.spice circuit/cmfb.spice circuit/trim.spice circuit/biquad.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -25,6 +26,7 @@ layout: design
 	$(MAKE) draw extract
 	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --extracted build/extracted/biquad.spice --output design/filter.spice
 	$(MAKE) draw extract
+	$(PYTHON) -m fleet_biquad.extraction build/extracted/biquad.spice
 
 draw:
 	$(PYTHON) -m fleet_biquad.layout biquad $(CORE_NETLISTS) --output build/layout/devices.tcl
@@ -40,7 +42,7 @@ layout-image: doc/biquad_layout.png
 
 doc/biquad_layout.png: build/layout/biquad.gds layout/image.py
 	klayout -zz -r layout/image.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
-		-rd png=$@ -rd width=1600 -rd height=160
+		-rd png=$@ -rd width=1600 -rd height=570
 
 # the specification's crossings beyond the locked corners, run outside CI and recorded in the design notes
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v71_m40_passives_low,ff_1v89_85_passives_high

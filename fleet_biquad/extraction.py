@@ -71,3 +71,124 @@ def wiring(path, nodes=NODES):
     """Floating-equivalent wiring capacitance of each integrating node, in farads."""
     elements = capacitors(path)
     return {node: floating_equivalent(elements, *pair) for node, pair in nodes.items()}
+
+
+# each differential net and its other side, as the extracted netlist names them
+PAIR_PATTERNS = (
+    (re.compile(r"^(in|n\d)([pn])$"), lambda m: m[1] + {"p": "n", "n": "p"}[m[2]]),
+    (re.compile(r"^(xtrim\d+_)([ab])(\d+)$"), lambda m: m[1] + {"a": "b", "b": "a"}[m[2]] + m[3]),
+    (re.compile(r"^(\S+_s)([pn])$"), lambda m: m[1] + {"p": "n", "n": "p"}[m[2]]),
+)
+ANONYMOUS = re.compile(r"^net_")
+SIDE_LEAST = 1e-15
+SIDE_SHARE = 0.02
+NODE2_TARGET = 50e-15
+
+
+def other_side(net):
+    for pattern, swap in PAIR_PATTERNS:
+        found = pattern.match(net)
+        if found:
+            return swap(found)
+    return net
+
+
+def coupling(elements):
+    """Capacitance between each two nets, every net Magic leaves unnamed taken as one."""
+    table = {}
+    for a, b, farads in elements:
+        a = "unnamed" if ANONYMOUS.match(a) else a
+        b = "unnamed" if ANONYMOUS.match(b) else b
+        if a == b:
+            continue
+        for one, two in ((a, b), (b, a)):
+            table.setdefault(one, {})
+            table[one][two] = table[one].get(two, 0.0) + farads
+    return table
+
+
+def pairs(table):
+    """The differential pairs present: each net whose other side is another net that is also there."""
+    found = []
+    for net in sorted(table):
+        partner = other_side(net)
+        if partner != net and partner in table and (partner, net) not in found:
+            found.append((net, partner))
+    return found
+
+
+def balance(elements):
+    """Each pair's capacitance to every other net, side by side: (pair, neighbour, first side, second side)."""
+    table = coupling(elements)
+    rows = []
+    for first, second in pairs(table):
+        neighbours = (set(table[first]) | {other_side(net) for net in table[second]}) - {first, second}
+        for net in sorted(neighbours):
+            one = table[first].get(net, 0.0)
+            two = table[second].get(other_side(net), 0.0)
+            rows.append(((first, second), net, one, two))
+    return rows
+
+
+def disagrees(one, two):
+    return abs(one - two) > max(SIDE_LEAST, SIDE_SHARE * max(one, two))
+
+
+def bottom_plates(elements, array, bits=3):
+    """Each side's trim bottom plates to vss, summed over the bits: what each side carries at code 0, where every
+    bit is off and its plates hang apart, and at code 7, where each bit's switch joins its two plates."""
+    table = coupling(elements)
+    sides = []
+    for side in "ab":
+        sides.append(sum(table.get(f"{array}_{side}{bit}", {}).get("vss", 0.0) for bit in range(bits)))
+    return tuple(sides)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.extraction")
+    parser.add_argument("netlist", help="build/extracted/biquad.spice")
+    args = parser.parse_args(argv)
+    try:
+        elements = capacitors(args.netlist)
+        nodes = wiring(args.netlist)
+    except ExtractionError as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 1
+    for node, farads in nodes.items():
+        print(f"node {node} wiring {farads * 1e15:.1f} fF floating-equivalent")
+    rows = balance(elements)
+    if not rows:
+        print("extraction: no differential pair in the netlist", file=sys.stderr)
+        return 1
+    failed = 0
+    print("| pair | to | first side (fF) | second side (fF) |")
+    print("|---|---|---|---|")
+    worst = {}
+    for pair, net, one, two in rows:
+        if max(one, two) >= 0.05e-15:
+            mark = " (apart)" if disagrees(one, two) else ""
+            print(f"| {pair[0]}/{pair[1]} | {net}/{other_side(net)} | {one * 1e15:.2f} | {two * 1e15:.2f}{mark} |"
+                  if other_side(net) != net else f"| {pair[0]}/{pair[1]} | {net} | {one * 1e15:.2f} | {two * 1e15:.2f}{mark} |")
+        failed += disagrees(one, two)
+        excess = abs(one - two) - max(SIDE_LEAST, SIDE_SHARE * max(one, two))
+        if pair not in worst or excess > worst[pair][0]:
+            worst[pair] = (excess, net, one, two)
+    for pair, (excess, net, one, two) in worst.items():
+        print(f"{pair[0]}/{pair[1]}: worst to {net}, {one * 1e15:.2f} against {two * 1e15:.2f} fF")
+    for array in ("xtrim1", "xtrim2"):
+        one, two = bottom_plates(elements, array)
+        mark = " (apart)" if disagrees(one, two) else ""
+        print(f"{array} bottom plates to vss at codes 0 and 7: a side {one * 1e15:.2f} fF, b side {two * 1e15:.2f} fF{mark}")
+        failed += disagrees(one, two)
+    print(f"node 2 wiring {nodes[2] * 1e15:.1f} fF against a target below {NODE2_TARGET * 1e15:.0f} fF")
+    if failed:
+        print(f"extraction: {failed} capacitances differ side to side by more than {SIDE_SHARE:.0%} or "
+              f"{SIDE_LEAST * 1e15:.0f} fF", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -53,3 +53,45 @@ def test_a_garbled_value_fails(tmp_path):
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(ExtractionError, match="no such file"):
         extraction.wiring(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("net, other", [("n1p", "n1n"), ("inn", "inp"), ("xtrim2_a1", "xtrim2_b1"),
+                                        ("xgm22_1_sp", "xgm22_1_sn"), ("vbp", "vbp"), ("vss", "vss")])
+def test_each_net_and_its_other_side(net, other):
+    assert extraction.other_side(net) == other
+
+
+def test_sides_side_by_side():
+    rows = {(pair, net): (one, two) for pair, net, one, two in extraction.balance(extraction.capacitors(CASES / "extracted_pairs.spice"))}
+    assert rows[("n1n", "n1p"), "vss"] == pytest.approx((101.5e-15, 100e-15))
+    # the other side of n2p is n2n: n1n to n2n against n1p to n2p
+    assert rows[("n1n", "n1p"), "n2n"] == pytest.approx((3.5e-15, 3e-15))
+    assert rows[("n1n", "n1p"), "n2p"] == pytest.approx((0.0, 0.4e-15))
+    # every net Magic leaves unnamed counts as one
+    assert rows[("n1n", "n1p"), "unnamed"] == pytest.approx((2.5e-15, 2e-15))
+    assert rows[("n2n", "n2p"), "vdd"] == pytest.approx((0.0, 5e-15))
+
+
+@pytest.mark.parametrize("one, two, apart", [(100e-15, 101.9e-15, False), (100e-15, 102.5e-15, True),
+                                             (3e-15, 3.9e-15, False), (3e-15, 4.1e-15, True)])
+def test_sides_agree_within_two_percent_or_one_femtofarad(one, two, apart):
+    assert extraction.disagrees(one, two) is apart
+
+
+def test_bottom_plates_of_each_side():
+    elements = extraction.capacitors(CASES / "extracted_pairs.spice")
+    assert extraction.bottom_plates(elements, "xtrim1", bits=1) == pytest.approx((12e-15, 14e-15))
+
+
+def test_a_netlist_whose_sides_disagree_fails(capsys):
+    assert extraction.main([str(CASES / "extracted_pairs.spice")]) == 1
+    assert "differ side to side" in capsys.readouterr().err
+
+
+def test_a_netlist_whose_sides_agree_passes(tmp_path, capsys):
+    path = tmp_path / "even.spice"
+    path.write_text(".subckt core n1p n1n n2p n2n vss\nC0 n1p vss 50f\nC1 n1n vss 50.5f\nC2 n2p vss 20f\nC3 n2n vss 20f\n"
+                    "C4 n1p n1n 5f\nC5 n2p n2n 1f\n.ends\n")
+    assert extraction.main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "node 2 wiring 11.0 fF" in printed and "n1n/n1p: worst to vss" in printed

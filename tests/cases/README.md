@@ -8,3 +8,4 @@
 | drawn_cell.spice | a small hierarchy of kit devices, parameters and one subcircuit, for the layout device list tests |
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
+| extracted_pairs.spice | a short flat netlist with the differential nets' wiring to vss, to each other and to unnamed nets, some sides equal and some not, for the balance tests |
