@@ -138,6 +138,44 @@ MIM over metal 3
    84 aF/um2 or 4% of each capacitor. The capacitance is in the netlist that sign-off simulates, and the design's
    rerun takes it into the node totals.
 
+Supply and common-mode rejection
+--------------------------------
+
+The psrr and cmrr benches drive the vdd pin, or both inputs in phase, and take the differential output over
+1 to 200 MHz at the design trim code, with the drawn core extracted, the other blocks as schematics and no
+mismatch. Any differential output then comes from the core's drawn asymmetry alone. The figure is the
+differential gain over that leak, and its worst point is at 200 MHz on every run, where the filter's own gain has
+fallen. The strip core's figures come from ``signoff sim signoff/filter.toml ac psrr cmrr --corner
+tt,ss_1v71_m40,ff_1v89_85`` on the core of 1294 by 99 um, with the MIM overlap already taken out of its netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Corner
+     - psrr (dB)
+     - vdd to output, largest (dB)
+     - cmrr (dB)
+     - common mode to output, largest (dB)
+   * - strip
+     - tt
+     - 39.3
+     - -54.1
+     - 43.4
+     - -51.8
+   * - strip
+     - ss_1v71_m40
+     - 41.1
+     - -57.7
+     - 43.8
+     - -52.8
+   * - strip
+     - ff_1v89_85
+     - 38.7
+     - -52.1
+     - 43.3
+     - -50.9
+
 Trim range
 ----------
 

@@ -9,3 +9,4 @@
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
 | extracted_pairs.spice | a short flat netlist with the differential nets' wiring to vss, to each other and to unnamed nets, some sides equal and some not, for the balance tests |
+| wired_mim.tcl | a Magic script that draws one 20.24 um MIM of the kit's generator whose two plates also meet as plain metal 4 over metal 3 beside it, for the MIM overlap test |
