@@ -1,6 +1,6 @@
-# One tier of the core: a lower row, a channel of tracks and an upper row. The left half is placed and routed,
-# and the right half is its mirror image with each net exchanged for its mirror. Nets whose two sides both reach
-# the left half cross the axis as a pair of adjacent tracks that exchange places there.
+# A tier is placed and routed on its left half only. The right half is its mirror image with each net exchanged
+# for its mirror net, which is what makes the two sides of every differential net equal. A pair whose two nets
+# both reach the left half crosses the axis on two tracks that exchange places there.
 
 proc mirror_of {net} {
     global mirror
@@ -95,13 +95,12 @@ proc tier_pins {placed left_end} {
 }
 
 proc route_tier {t} {
-    global tier placed_of pins_of pitch track_width rail_track_width clearance quiet row_gap rail_height zone crossing
+    global tier placed_of pins_of pitch track_width rail_track_width clearance quiet row_gap rail_height zone
     set placed $placed_of($t)
     set pins $pins_of($t)
 
     # where each net reaches in the left half, and which side its pins are on
     set left [dict create]
-    set centre [dict create]
     set score [dict create]
     foreach pin $pins {
         set net [dict get $pin net]
@@ -115,7 +114,6 @@ proc route_tier {t} {
             set m [expr {max(abs($lo), abs($hi))}]
             set lo [expr {-$m}]
             set hi 0.0
-            dict set centre $net 1
         }
         if {[dict exists $left $net]} {
             lassign [dict get $left $net] a b
@@ -141,7 +139,7 @@ proc route_tier {t} {
         }
     }
 
-    # tracks: each crossing pair on two adjacent tracks of its own, the rest packed where their spans do not meet
+    # tracks: each crossing pair on two tracks of its own, the rest packed where their spans do not meet
     set singles {}
     dict for {net span} $spans {
         if {[lsearch -exact [join $pairs] $net] < 0 && $net ni {vss vdd}} { lappend singles $net }
