@@ -98,6 +98,9 @@ PAIRS = (("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"))
 UNIT_TWINS = {"xm1": "xm2", "xt1": "xt2", "xf1": "xf2", "xc1": "xc2", "xclead1": "xclead2", "xrdeg": "xrdeg"}
 CMFB_TWINS = {"xrsensep": "xrsensen", "xcsensep": "xcsensen", "xcffp": "xcffn", "xmclampp": "xmclampn"}
 RAIL = {"nfet": "vss", "pfet": "vdd", "res": "vss", "cap": "vss"}
+# Node 2's tier packs its channel tighter than the others, track pitch and the clearance about each integrating
+# node in um: its verticals are most of node 2's wiring, and the other tiers' looser channels keep the aspect.
+NODE2_CHANNEL = {"pitch": 0.5, "clearance": 0.6}
 
 
 class PlanError(Exception):
@@ -212,7 +215,9 @@ def plan(devices):
             return dict(members[name], flip=int(flip))
         end = dict(dummy(cap("xc0p")), flip=0)
         upper = [end, cap("xc2p1"), cap("xc2n2"), cap("xc1p1"), cap("xc0p"), dict(pair, flip=0)]
-        lower = [dict(dummy(cap("xc0p")), flip=1), cap("xc2n4", True), cap("xc2p3", True), cap("xc1n2", True),
+        # bit 1's lower unit stands under its upper one, which puts the bit's p and n centroids together
+        lower = [dict(dummy(cap("xc0p")), flip=1), cap("xc2n4", True), cap("xc2p3", True),
+                 dict(cap("xc1n2", True), align=f"{trim}/xc1p1"),
                  members["xd2a"], members["xd1a"], members["xd0a"], members["xs2a"], members["xs2b"], members["xs1a"],
                  piece(members["xs0"], 2, 0)]
         blocks[node] = (f"block{node}", lower, upper)
@@ -235,8 +240,8 @@ def plan(devices):
     # middle tier alone, with every unit that reaches it.
     tiers = [
         {"flip": 0, "centre": ([], []), "groups": [blocks[1], blocks["cmfb1"], take("xgm11")]},
-        {"flip": 1, "centre": ([], []), "groups": [blocks[2], blocks["cmfb2"], take("xgm22"), take("xgm12"),
-                                                      take("xgm21_3"), take("xgm21")]},
+        {"flip": 1, "centre": ([], []), "channel": NODE2_CHANNEL,
+         "groups": [blocks[2], blocks["cmfb2"], take("xgm22"), take("xgm12"), take("xgm21_3"), take("xgm21")]},
         {"flip": 0, "centre": (centres[1][0] + centres[2][0], centres[1][1] + centres[2][1]),
          "groups": [take("xgm01"), take("xgm01")]},
     ]
@@ -296,7 +301,8 @@ def check(devices, tiers, mirror):
 
 def tcl_device(device):
     sizes = " ".join(f"{device[key]:g}" for key in SIZES)
-    return f"{{{device['name']} {device['model']} {sizes} {{{' '.join(device['nets'])}}} {device.get('flip', 0)} {device.get('single', 0)}}}"
+    return (f"{{{device['name']} {device['model']} {sizes} {{{' '.join(device['nets'])}}} {device.get('flip', 0)} "
+            f"{device.get('single', 0)} {device.get('align', '-')}}}")
 
 
 def tcl_parameters(cell, ports, tiers, mirror):
@@ -304,7 +310,8 @@ def tcl_parameters(cell, ports, tiers, mirror):
     lines.append("set mirror {" + " ".join(f"{a} {b}" for a, b in sorted(mirror.items())) + "}")
     lines.append("set tiers {")
     for tier in tiers:
-        lines.append(f" {{flip {tier['flip']}")
+        channel = "".join(f" {key} {value:g}" for key, value in tier.get("channel", {}).items())
+        lines.append(f" {{flip {tier['flip']}{channel}")
         lower, upper = tier["centre"]
         lines.append("  centre {{" + " ".join(tcl_device(d) for d in lower) + "} {" + " ".join(tcl_device(d) for d in upper) + "}}")
         lines.append("  groups {")

@@ -13,7 +13,9 @@ set quiet {n1p n1n n2p n2n}
 set clearance 1.2
 set track_width 0.4
 set rail_track_width 1.5
-set rail_height 2.0
+# The supply rails are wider than the current needs: node 2's tight channel left the core too low for its width,
+# and the height goes where it lengthens no integrating node's wiring.
+set rail_height 8.0
 set segment_max 30.0
 set spacing 0.8
 set axis_gap 6.0
@@ -39,7 +41,9 @@ for {set t 0} {$t < $count} {incr t} {
 
 # straps: a column on each side for each net that more than one tier holds, the mirror net in the mirror column.
 # A tier joins the column of each net its left half holds, so a pair crosses the axis only in a tier that holds
-# both its nets on the left, and at least one tier must.
+# both its nets on the left, and at least one tier must. A strapped net joins its two sides at the axis in one
+# tier only, the first that can, and stops at its innermost pin in the others.
+set joined [dict create]
 proc held {net} {
     global count nets_of
     set holders {}
@@ -56,8 +60,23 @@ foreach net [lsort -unique [concat {*}[lmap t [lsort -integer [array names nets_
     if {$other ne $net} {
         lappend straps $other
         set crossing 0
-        foreach t [held $net] { if {$net in $nets_of($t) && $other in $nets_of($t)} { set crossing 1 } }
+        foreach t [held $net] {
+            if {$net in $nets_of($t) && $other in $nets_of($t) && !$crossing} {
+                set crossing 1
+                dict set joined $net $t
+                dict set joined $other $t
+            }
+        }
         if {!$crossing} { error "no tier holds both $net and $other on its left half, so nothing joins the two sides" }
+    } else {
+        # a centre device's net is drawn across the axis where that device is
+        set first [lindex [held $net] 0]
+        foreach t [held $net] {
+            foreach pin $pins_of($t) {
+                if {[dict get $pin net] eq $net && [dict get $pin side] in {centre twin}} { set first $t }
+            }
+        }
+        dict set joined $net $first
     }
 }
 set edge [expr {$widest + 5.0 + $strap_room}]

@@ -7,6 +7,12 @@ proc mirror_of {net} {
     return [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
 }
 
+# whether a net's two sides meet at the axis in tier t, or only through their strap columns
+proc joins_here {net t} {
+    global joined
+    return [expr {$net in {vss vdd} || ![dict exists $joined $net] || [dict get $joined $net] == $t}]
+}
+
 # placement: the left half's groups from the axis outward, each row ending at the group's inner edge
 proc place_tier {t} {
     global tier gap group_gap axis_gap
@@ -47,30 +53,55 @@ proc place_tier {t} {
     set x [expr {-max($centre_half - $gap + $group_gap, $axis_gap / 2)}]
     foreach group [dict get $tier($t) groups] {
         lassign $group name lower upper
-        set width 0.0
-        foreach row [list $lower $upper] {
-            set cursor $x
-            foreach d [lreverse $row] {
-                lassign $d dname model w l nf nets flip single
-                set shape [device $model $w $l $nf $nets $flip]
-                lassign [dict get $shape box] bx1 by1 bx2 by2
-                dict set shape name $dname
-                dict set shape group $name
-                dict set shape side [expr {$single ? "single" : "left"}]
-                dict set shape ox [expr {$cursor - $bx2}]
-                lappend placed $shape
-                if {$single} {
-                    # drawn on the left only, with a dummy tied to vss in its mirror place
-                    set pins [lmap pin [dict get $shape pins] { lreplace $pin 0 0 vss }]
-                    lappend placed [dict replace $shape name dummy/$dname side twin pins $pins]
-                }
-                set cursor [expr {$cursor - ($bx2 - $bx1) - $gap}]
-            }
-            set width [expr {max($width, $x - $cursor - $gap)}]
+        # a device aligned to one in the other row shares its centre: the nearer of the two to the axis moves out
+        set centres [dict create]
+        lassign [place_rows $name $lower $upper $x $centres] shapes width
+        foreach shape $shapes {
+            if {[dict get $shape align] eq "-"} continue
+            set here [dict get $shape centre]
+            set there [lindex [lsearch -inline -index 1 [lmap s $shapes { list [dict get $s centre] [dict get $s name] }] [dict get $shape align]] 0]
+            set target [expr {min($here, $there)}]
+            dict set centres [dict get $shape name] $target
+            dict set centres [dict get $shape align] $target
         }
+        if {[dict size $centres]} { lassign [place_rows $name $lower $upper $x $centres] shapes width }
+        lappend placed {*}$shapes
         set x [expr {$x - $width - $group_gap}]
     }
     return [list $placed [expr {$x + $group_gap}]]
+}
+
+# one group's two rows from its inner edge at x outward, each device at its given centre where that lies further out
+proc place_rows {name lower upper x centres} {
+    global gap
+    set placed {}
+    set width 0.0
+    foreach row [list $lower $upper] {
+        set cursor $x
+        foreach d [lreverse $row] {
+            lassign $d dname model w l nf nets flip single align
+            set shape [device $model $w $l $nf $nets $flip]
+            lassign [dict get $shape box] bx1 by1 bx2 by2
+            if {[dict exists $centres $dname]} {
+                set cursor [expr {min($cursor, [dict get $centres $dname] + ($bx2 - $bx1) / 2)}]
+            }
+            dict set shape name $dname
+            dict set shape group $name
+            dict set shape align $align
+            dict set shape side [expr {$single ? "single" : "left"}]
+            dict set shape ox [expr {$cursor - $bx2}]
+            dict set shape centre [expr {$cursor - ($bx2 - $bx1) / 2}]
+            lappend placed $shape
+            if {$single} {
+                # drawn on the left only, with a dummy tied to vss in its mirror place
+                set pins [lmap pin [dict get $shape pins] { lreplace $pin 0 0 vss }]
+                lappend placed [dict replace $shape name dummy/$dname side twin pins $pins]
+            }
+            set cursor [expr {$cursor - ($bx2 - $bx1) - $gap}]
+        }
+        set width [expr {max($width, $x - $cursor - $gap)}]
+    }
+    return [list $placed $width]
 }
 
 # pins of a placed tier, with their allowed x range in the tier's frame
@@ -96,6 +127,9 @@ proc tier_pins {placed left_end} {
 
 proc route_tier {t} {
     global tier placed_of pins_of pitch track_width rail_track_width clearance quiet row_gap rail_height zone
+    foreach setting {pitch clearance} {
+        if {[dict exists $tier($t) $setting]} { set $setting [dict get $tier($t) $setting] }
+    }
     set placed $placed_of($t)
     set pins $pins_of($t)
 
@@ -129,7 +163,9 @@ proc route_tier {t} {
     dict for {net span} $left {
         lassign $span lo hi
         set other [mirror_of $net]
-        if {$other eq $net} {
+        if {![joins_here $net $t]} {
+            dict set spans $net [list $lo $hi]
+        } elseif {$other eq $net} {
             dict set spans $net [list $lo 0.0]
         } elseif {[dict exists $left $other]} {
             if {[lsearch -exact [join $pairs] $net] < 0} { lappend pairs [list $net $other] }
@@ -173,21 +209,56 @@ proc route_tier {t} {
     set singles [lrange $singles [expr {[llength $singles] / 2}] end]
     foreach pair $pairs {
         lassign $pair first second
+        # the track between is the one that runs least beside the pair and holds no integrating node,
+        # whose coupling to both sides would count
+        lassign [dict get $spans $first] pair_lo
         set between {}
-        if {[llength $singles]} {
-            set between [lindex $singles 0]
-            set singles [lrange $singles 1 end]
+        set least 1e9
+        for {set k 0} {$k < [llength $singles]} {incr k} {
+            set candidate [lindex $singles $k]
+            set beside 0.0
+            foreach net $candidate {
+                lassign [dict get $spans $net] lo hi
+                set beside [expr {$beside + max(0.0, min($hi, 0.0) - max($lo, $pair_lo))}]
+                if {$net in $quiet} { set beside 1e9 }
+            }
+            if {$beside < $least} { set least $beside; set chosen $k }
+        }
+        if {$least < 1e9} {
+            set between [lindex $singles $chosen]
+            set singles [lreplace $singles $chosen $chosen]
         }
         lappend order [list pair $first] $between [list pair $second]
     }
     lappend order {*}$singles vdd
+    # a pair runs from the axis out to its last pin, and a track of nets that all end short of that shares it
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        set content [lindex $order $k]
+        if {[lindex $content 0] ne "pair"} continue
+        lassign [dict get $spans [lindex $content 1]] pair_lo
+        set best -1
+        for {set j 0} {$j < [llength $order]} {incr j} {
+            set other [lindex $order $j]
+            if {[lindex $other 0] eq "pair" || $other in {vss vdd} || ![llength $other]} continue
+            set fits 1
+            foreach net $other {
+                if {[lindex [dict get $spans $net] 1] >= $pair_lo - 2.0} { set fits 0 }
+            }
+            if {$fits && ($best < 0 || abs($j - $k) < abs($best - $k))} { set best $j }
+        }
+        if {$best >= 0} {
+            lset order $k [concat $content [lindex $order $best]]
+            set order [lreplace $order $best $best]
+            if {$best < $k} { incr k -1 }
+        }
+    }
 
     set track_of [dict create]
     set track_y {}
     set y 0.0
     set k 0
     foreach content $order {
-        if {[lindex $content 0] eq "pair"} { set content [lindex $content 1] }
+        if {[lindex $content 0] eq "pair"} { set content [lrange $content 1 end] }
         set wide [expr {$content in {vdd vss} ? $rail_track_width : $track_width}]
         set loud 0.0
         foreach net $content { if {$net in $quiet} { set loud $clearance } }
@@ -455,7 +526,9 @@ proc track_reach {t} {
     set pairs [dict get $tier($t) pairs]
     dict for {net span} $reach {
         lassign $span lo hi
-        if {[mirror_of $net] eq $net} {
+        if {![joins_here $net $t]} {
+            dict set reach $net [list $lo $hi half]
+        } elseif {[mirror_of $net] eq $net} {
             set m [expr {max(abs($lo), abs($hi))}]
             dict set reach $net [list [expr {-$m}] $m once]
         } elseif {[lsearch -exact [join $pairs] $net] >= 0} {

@@ -105,3 +105,12 @@ def test_a_device_on_the_wrong_nets_fails(core):
     wrong[0]["groups"][0] = (name, lower, [dict(d, nets=["n1p", "xtrim1/a1"]) if d is unit else d for d in upper])
     with pytest.raises(layout.PlanError, match="cap_mim_m3_1"):
         layout.check(devices, wrong, mirror)
+
+
+def test_trim_bit_one_stands_in_one_column(core):
+    _, tiers, _ = core
+    for node, tier in ((1, tiers[0]), (2, tiers[1])):
+        name, lower, upper = tier["groups"][0]
+        aligned = [device for device in lower if device.get("align")]
+        assert [(device["name"], device["align"]) for device in aligned] == [(f"xtrim{node}/xc1n2", f"xtrim{node}/xc1p1")]
+        assert any(device["name"] == f"xtrim{node}/xc1p1" for device in upper)
