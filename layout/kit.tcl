@@ -117,8 +117,10 @@ proc mos {model w l nf nets upper} {
     } else {
         if {$finger < 1.0} { error "$model: fingers of $finger um leave no room for two straps" }
         # both straps at the end of the fingers that faces the channel, the drain nearest
+        # kept as far apart as the fingers allow, since the drain is often an integrating node
         set yd [expr {$upper ? $cy1 + 0.25 : $cy2 - 0.25}]
-        set ys [expr {$upper ? $yd + 0.6 : $yd - 0.6}]
+        set apart [expr {max(0.6, min(1.5, $cy2 - $cy1 - 0.5))}]
+        set ys [expr {$upper ? $yd + $apart : $yd - $apart}]
         foreach y [list $ys $yd] {
             lappend paint [list m2 [expr {$bx1 + 0.2}] [expr {$y - 0.2}] [expr {$bx2 - 0.2}] [expr {$y + 0.2}]]
         }
