@@ -44,7 +44,7 @@ layout-image: doc/biquad_layout.png
 
 doc/biquad_layout.png: build/layout/biquad.gds layout/image.py
 	klayout -zz -r layout/image.py -rd gds=$< -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
-		-rd png=$@ -rd width=1600 -rd height=570
+		-rd png=$@ -rd width=1600 -rd height=540
 
 # the specification's crossings beyond the locked corners, run outside CI and recorded in the design notes
 CROSSINGS := ss_1v71_m40,ff_1v71_85,ss_1v71_m40_passives_low,ff_1v89_85_passives_high
