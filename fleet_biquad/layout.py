@@ -98,9 +98,10 @@ PAIRS = (("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"))
 UNIT_TWINS = {"xm1": "xm2", "xt1": "xt2", "xf1": "xf2", "xc1": "xc2", "xclead1": "xclead2", "xrdeg": "xrdeg"}
 CMFB_TWINS = {"xrsensep": "xrsensen", "xcsensep": "xcsensen", "xcffp": "xcffn", "xmclampp": "xmclampn"}
 RAIL = {"nfet": "vss", "pfet": "vdd", "res": "vss", "cap": "vss"}
-# Node 2's tier packs its channel tighter than the others, track pitch and the clearance about each integrating
-# node in um: its verticals are most of node 2's wiring, and the other tiers' looser channels keep the aspect.
-NODE2_CHANNEL = {"pitch": 0.5, "clearance": 0.6}
+# Node 2's tier packs its channel tighter than the others: the gap between tracks, the clearance about each
+# integrating node and the width of a signal track, in um. Its verticals are most of node 2's wiring, and the other
+# tiers' looser channels keep the aspect.
+NODE2_CHANNEL = {"pitch": 0.5, "clearance": 0.6, "width": 0.3}
 
 
 class PlanError(Exception):

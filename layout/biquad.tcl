@@ -15,7 +15,7 @@ set track_width 0.4
 set rail_track_width 1.5
 # The supply rails are wider than the current needs: node 2's tight channel left the core too low for its width,
 # and the height goes where it lengthens no integrating node's wiring.
-set rail_height 8.0
+set rail_height 8.2
 set segment_max 30.0
 set spacing 0.8
 set axis_gap 6.0

@@ -132,6 +132,7 @@ proc route_tier {t} {
     }
     set placed $placed_of($t)
     set pins $pins_of($t)
+    set width [expr {[dict exists $tier($t) width] ? [dict get $tier($t) width] : $track_width}]
 
     # where each net reaches in the left half, and which side its pins are on
     set left [dict create]
@@ -259,7 +260,7 @@ proc route_tier {t} {
     set k 0
     foreach content $order {
         if {[lindex $content 0] eq "pair"} { set content [lrange $content 1 end] }
-        set wide [expr {$content in {vdd vss} ? $rail_track_width : $track_width}]
+        set wide [expr {$content in {vdd vss} ? $rail_track_width : $width}]
         set loud 0.0
         foreach net $content { if {$net in $quiet} { set loud $clearance } }
         set y [expr {$y + $pitch + $loud + $wide / 2}]
