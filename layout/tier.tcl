@@ -500,7 +500,7 @@ proc draw_half {t with_centre} {
         if {$kind eq "strap"} continue
         if {[dict get $pin layer] eq "m4"} {
             if {[lindex $kind 0] ne "plate"} { stack_m4 $x $y }
-            paint_rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
+            paint_rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
             stack_m4 $x $ty
             via 2 $x $ty
         } else {
