@@ -8,6 +8,7 @@
 | drawn_cell.spice | a small hierarchy of kit devices, parameters and one subcircuit, for the layout device list tests |
 | extracted_core.spice | a short flat netlist in the form Magic extracts, with wiring capacitors on the integrating nodes, for the extraction reader tests |
 | extracted_loops.spice | a short flat netlist with CMFB-driven loads, for the tests that open the core's loops |
+| extracted_pairs.spice | a short flat netlist with the differential nets' wiring to vss, to each other and to unnamed nets, some sides equal and some not, for the balance tests |
 | wired_mim.tcl | a Magic script that draws one 20.24 um MIM of the kit's generator whose two plates also meet as plain metal 4 over metal 3 beside it, for the MIM overlap test |
 | core_netlist.spice | a schematic block followed by a small extracted core with wiring on its trim arrays' switch sides, for the model's reading of the core |
 | headroom/ | a display listing and three operating points (1.0, 1.1 and 1.2 V input common mode) of five filter devices, cut from a headroom run at ss_1v71_m40, for the headroom report tests |
