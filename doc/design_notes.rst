@@ -145,21 +145,57 @@ Noise save list
 Drawn core
 ----------
 
-Node 2 wiring
-   The drawn core puts 99 to 101 fF of floating-equivalent wiring on node 2 and 235 fF on node 1 (``make
-   layout``), against an estimate of 10 fF. Node 2 holds only 0.68 pF in all, 0.39 pF of it from unit inputs,
-   unit outputs and the CMFB, so the rerun of the design left its own pair below the smallest MIM that the
-   design draws. Three floor plans were tried on the wiring: an interdigitated pair on the first plan (144.5 fF),
-   each pair drawn tail, A, resistor, B, tail with the nodes placed beside their units (119.9 to 124 fF), and
-   each group's rows kept to the tracks that pass it with the control and bias lines under the lower row
-   (101.0 fF). The fix was in the CMFB, whose feedforward capacitors (200 fF a side) and sense capacitors
+Node 2 wiring on the strip core
+   The first drawn core, a strip of 1292 by 99 um, put 99 to 101 fF of floating-equivalent wiring on node 2 and
+   235 fF on node 1 (``make layout``), against an estimate of 10 fF. Node 2 holds only 0.68 pF in all, 0.39 pF of
+   it from unit inputs, unit outputs and the CMFB, so the rerun of the design left its own pair below the smallest
+   MIM that the design draws. Three floor plans were tried on the wiring: an interdigitated pair on the first plan
+   (144.5 fF), each pair drawn tail, A, resistor, B, tail with the nodes placed beside their units (119.9 to
+   124 fF), and each group's rows kept to the tracks that pass it with the control and bias lines under the lower
+   row (101.0 fF). The fix was in the CMFB, whose feedforward capacitors (200 fF a side) and sense capacitors
    (50 fF a side) loaded every node by 139 fF. At 50 fF and 25 fF the load is 45 fF, the phase margin is 74 deg
    or more at every corner (cmfb bench), and node 2 keeps 125 fF of its own pair after extraction.
 
 MIM over metal 3
-   Magic's extraction of the kit counts metal 4 over metal 3 across every MIM capacitor as wiring, about
-   84 aF/um2 or 4% of each capacitor. The capacitance is in the netlist that sign-off simulates, and the design's
-   rerun takes it into the node totals.
+   Magic's extraction of the kit counts metal 4 over metal 3 across every MIM capacitor, though the top plate lies
+   between the two metals. A lone 20.24 um MIM of the kit's generator gets 36.68 fF between its own plates, 4.4% of
+   its 834.7 fF, and the MIM model already holds that capacitance. ``make extract`` now draws each MIM size of the
+   core alone, extracts it with ``signoff extract``, and takes what that lone MIM gets between its plates off the
+   capacitance between the two nets of every MIM of that size (``fleet_biquad/mim_overlap.py``). On the strip core
+   this removed 500.7 fF over 33 net pairs and cut node 1's wiring from 224.2 to 148.9 fF and node 2's from 93.8 to
+   85.7 fF. Sign-off, the design, the model and every bench read that netlist, ``build/layout/biquad_extracted.spice``.
+
+Mirrored plan
+   The strip core's differential nets were not balanced: n1p ran 867 um of track and n1n 751 um, with 110.5 against
+   87.5 fF to vss, and each trim array kept its p units on one side and its n units on the other. The core is now
+   drawn in three tiers, 745 by 256 um. C1 and C2 sit at the centre of the two lower tiers and face each other across
+   a shared supply rail, node 2 and its units take the middle tier and the input units the top one. Each tier's left
+   half is placed and routed by ``layout/tier.tcl`` and mirrored with every p and n net exchanged, so each pair has
+   the same neighbours on both sides, and where a pair crosses the axis its tracks swap with another net's track
+   between them. Paired units have their input pair, tails and loads split A B B A with dummies at the row ends.
+   The three lone units (gm11, gm22 and one gm21) are drawn as mirrored halves, A B A B, because quarter-width
+   pieces would widen the middle tier, which sets the core's width. Trim bits 1 and 2 have their p and n centroids
+   together. Bit 0 has one unit a side, which a mirrored plan cannot centre, and its centroids stand 33 and 71 um
+   apart. ``make layout`` prints every pair's capacitance to each other net on both sides and fails beyond 2% or
+   1 fF, whichever is larger. None is outside, and the worst pair item is n1n/n1p to an unnamed net, 33.40 against
+   33.63 fF.
+
+Node 2 wiring on the mirrored plan
+   The mirrored plan first put 133.9 fF on node 2 and 311.0 fF on node 1. A quarter of each side's capacitance to
+   other nets made 120.4 fF of it, 45.3 fF of that to vss, most of it the substrate under about 318 um of metal 2
+   track and 593 um of verticals on each half. Twenty-nine attempts are recorded: 14 within the tier channels (one net join at
+   the axis, shared pair tracks, a 0.5 um pitch and 0.6 um clearance in node 2's tier, strap spacing), which reached
+   112.2 fF, and 15 more (a metal 4 trunk, clearances from 0.3 to 1.5 um, six unit orders, narrower tracks and
+   verticals), which reached 107.3 fF with 0.3 um tracks in node 2's tier and 0.3 um metal 4 verticals. The metal 4
+   trunk did not help (121.8 fF), since metal 4's edge capacitance to the substrate in Magic's rules is near metal
+   2's and the capacitance across the pair tripled. A track narrower than 0.3 um opened LVS, and a pitch under 0.5 um
+   broke the metal 3 spacing at the crossings. CMFB nets on the track beside node 2 cut the core CMFB's margin to
+   33 deg. Lengthening both node 2 tracks by 40 um adds 4 fF, so the trunk is about 30 fF, and with no trunk at all
+   node 2 would still carry about 77 fF, about 50 fF of it inside the devices on node 2 (drains beside load gates,
+   sources and internal unit nets). Below 50 fF therefore needs fewer or undivided device pieces on node 2 or fewer
+   units on it in the circuit, not another floor plan. ``make layout`` gives 106.6 fF on the merged tree, and the
+   row stands in ``signoff/pending`` as node2_wiring. The design takes the extracted wiring in, so C2's pair is
+   sized on it.
 
 Supply and common-mode rejection
 --------------------------------

@@ -131,6 +131,23 @@ and temperature, and the wake waveforms at all three corners.
      - low
      - Every such device is a repeated instance.
      - offset run of 20 samples; ``make offset-share``.
+
+Findings from reading the drawn core and the corners
+----------------------------------------------------
+
+The second landing was read from a fresh clone's CI run, the extracted core netlist summed net pair by net pair,
+the drawing script, operating points with every device's Vds and Vdsat at the three corners, and the wake
+waveforms at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R16
      - Magic's extraction counts metal 4 over metal 3 across every MIM although the top plate lies between,
        36.7 fF on a lone 20.24 um MIM (4.4%). About 73 fF of node 1's wiring was this, and the design sized on
@@ -141,6 +158,36 @@ and temperature, and the wake waveforms at all three corners.
        plates, by ``fleet_biquad/mim_overlap.py`` in ``make extract``. It takes about 500 fF off 33 net pairs.
      - ``tests/test_mim_overlap.py`` on a lone extracted MIM, alone and with plain metal 4 over metal 3 beside it:
        the plate coupling goes and nothing else changes; every row on that netlist.
+   * - R17
+     - The differential nodes were not routed symmetrically: n1p ran 867 um of track and n1n 751 um, with 110.5
+       against 87.5 fF to vss, so common mode turned into differential signal.
+     - high
+     - Each tier's left half is routed and mirrored with p and n exchanged, and a pair's tracks swap at the axis.
+       ``make layout`` prints every pair's capacitance to each other net on both sides and fails beyond 2% or
+       1 fF. The psrr and cmrr benches were run on the strip core and on the mirrored one.
+     - ``make layout`` in CI; ``psrr`` and ``cmrr`` rows at every corner, extracted core, no mismatch.
+   * - R18
+     - Each trim array kept all p units on one side of its pair and all n units on the other, centroids 175 um
+       apart, with bottom plates of 42.0 against 54.2 fF to vss.
+     - medium
+     - The p and n units are interleaved around the pair. Bits 1 and 2 share a centroid; bit 0, one unit a side,
+       stands 33 and 71 um apart, which a mirrored plan cannot close.
+     - the bottom-plate balance at codes 0 and 7 printed by ``make layout`` (75.89 against 75.79 fF and 40.00
+       against 39.90 fF).
+   * - R19
+     - The core was a 1292 by 99 um strip, node 1 carried 224 fF of wiring and node 2 94 fF against its own 127 fF
+       pair, and C1 and C2 stood 1 mm apart.
+     - high
+     - Three tiers of 745 by 256 um (2.9 to 1) with C1 and C2 central and facing each other, the units in mirrored
+       rows. Node 2's wiring is 106.6 fF, above the required 50 fF, after 29 recorded attempts. About 50 fF of
+       it lies inside the device pieces on node 2, so it stands in ``signoff/pending`` as node2_wiring.
+     - ``make layout``'s printed size and node wiring; the ac rows on the redrawn core.
+   * - R20
+     - No device within a unit was interdigitated, and the halves of the fixed loads stood 34.1 um apart.
+     - medium
+     - Paired units split the input pair, tails and loads A B B A with dummies at the row ends. The three lone
+       units are mirrored halves, A B A B.
+     - the layout script's unit; the offset run of 20 samples.
    * - R21
      - The bias cascodes xsinkpc and xsinkmc ran in triode (Vds 0.038 V against Vdsat 0.141 V at ss_1v71_m40),
        their drains at vbp and vpm.
