@@ -4,7 +4,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
 
-.PHONY: char design typical test check layout draw extract layout-image crossings plots model sweeps headroom junctions
+.PHONY: char design typical test check layout draw extract layout-image crossings plots datasheet model sweeps headroom junctions
 
 char:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
@@ -67,7 +67,11 @@ crossings:
 	signoff sim benches/crossings.toml char $(BENCHES) --corner $(CROSSINGS) -j 4 --out build/crossings
 
 plots:
-	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec --output doc
+	$(PYTHON) -m fleet_biquad.plots build/signoff/filter/spec --records runs --output doc
+
+# the datasheet's characteristics table from the values of the last signoff run of each configuration
+datasheet:
+	$(PYTHON) -m fleet_biquad.datasheet --filter build/signoff/filter/spec/values.csv --core build/signoff/biquad/spec/values.csv --output doc/characteristics.rst
 
 # Vds less Vdsat of every saturated device and the overdrive of every switch that is on, at input common modes
 # of 1.0, 1.1 and 1.2 V, on the whole filter's schematic; outside CI, so its configuration is under benches/
