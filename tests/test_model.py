@@ -165,7 +165,7 @@ def test_the_bench_outside_sign_off_fails(monkeypatch, capsys):
 
 
 def write_whole_filter_tables(folder, cutoff=100e6):
-    frequency = numpy.geomspace(1e6, 1e9, 121)
+    frequency = numpy.geomspace(1e6, bench.ac.STOP, 133)
     response = 1 / (1 + 1j * frequency / cutoff)
     for code in range(8):
         rows = [f"{f:.12e} {r.real:.12e} {r.imag:.12e} 1.0 0.0" for f, r in zip(frequency, response)]
