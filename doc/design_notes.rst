@@ -234,6 +234,28 @@ tt,ss_1v71_m40,ff_1v89_85`` on the core of 1294 by 99 um, with the MIM overlap a
      - -52.1
      - 43.3
      - -50.9
+   * - mirrored
+     - tt
+     - 73.9
+     - -87.0
+     - 90.9
+     - -98.4
+   * - mirrored
+     - ss_1v71_m40
+     - 79.5
+     - -93.1
+     - 87.1
+     - -101.1
+   * - mirrored
+     - ff_1v89_85
+     - 68.7
+     - -81.1
+     - 84.7
+     - -90.0
+
+The mirrored core's figures come from ``signoff run signoff/filter.toml`` on the final tree, with the circuit
+repairs of the headroom and start-up notes in, so the two sets differ in those repairs as well as in the drawing.
+Both rejections rose by 30 to 48 dB. With no mismatch, the leak can only come from the drawn asymmetry.
 
 Trim range
 ----------

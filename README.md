@@ -1,52 +1,70 @@
 # fleet-biquad
 
-fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 97 MHz at the design code 3.
+fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 96.5 MHz at the design code 3.
 
 ```
            +------------------------------- biquad ---------------------------------+  first_order
  INP/INN --|-> Gm01 (4) --> node 1 (C1, trim, CMFB) --> Gm12 (2) --> node 2 (C2, ...) |--> Gm03 --> node 3 --> buffer --> OUTP/OUTN
            |              Gm11 (1) damping <------ Gm21 (3) ------  Gm22 (1) damping |      Gm33 damping      (lvt followers)
            +------------------------------------------------------------------------+
- IREF, EN --> bias (cascoded mirrors, power-down clamps, common-mode reference) --> every block
+ IREF, EN --> bias (cascoded mirrors, start-up order, power-down clamps, common-mode reference) --> every block
  TRIM[2:0] --> the three trim arrays
 ```
 
 ## Results
 
-The figures below come from `signoff sim signoff/filter.toml ac hd3 noise wake standby cmfb -j 8` at the three locked corners, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted by Magic (capacitance only) and the bias, first-order cell and buffers as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. CI's `signoff run` repeats these benches. `doc/datasheet.rst` gives every corner, and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`).
+The figures below come from CI's `signoff run signoff/filter.toml` and `signoff run signoff/biquad.toml` on the tree as committed, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted (capacitance only, Magic's netlist less the MIM overlap described under Layout) and the bias, first-order cell and buffers as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. Both configurations end in SIGNOFF PASS. `doc/datasheet.rst` gives every row at every corner with its margin (`make datasheet`), and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`, run on an earlier tree).
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| f-3dB after trim (best of 8 codes) | 94 to 106 MHz | 96.30 MHz | tt at 85 C | ac |
-| Butterworth deviation, DC to f-3dB | at most 0.8 dB | 0.204 dB | ff_1v89_85 at 85 C | ac |
-| f-3dB at the design code, tt | 94 to 106 MHz | 96.99 MHz | tt | ac |
-| untrimmed f-3dB error (stretch) | -20 to 20 % | -8.7 % | ss_1v71_m40 | ac |
-| HD3, 300 mVppd at 20 MHz | at most -35 dBc | -43.73 dBc | ss_1v71_m40 | hd3 |
-| HD3 (stretch) | at most -40 dBc | -43.73 dBc | ss_1v71_m40 | hd3 |
-| output noise, 1 kHz to 200 MHz | at most 600 uVrms | 299 uVrms | ff_1v89_85 | noise |
-| active power | at most 9 mW | 6.64 mW | tt | hd3 |
-| power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.289 uA | ff_1v89_85 | standby |
-| wake-up to 2% amplitude and 20 mV common mode | at most 500 ns | 172 ns | ss_1v71_m40 | wake |
-| passband gain, pins to pins | -1 to 1 dB | 0.30 dB | ss_1v71_m40 | wake |
-| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 74.3 deg | ff_1v89_85 | cmfb |
-| core CMFB phase margin, extracted core alone | at least 45 deg | 70.6 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
-| output offset before trim, 3 sigma of 20 samples | reported | -17.3 to 15.9 mV | tt | offset |
-| model f-3dB against the transistors | at most 4 % | not measured | | model, not built |
+| f-3dB after trim (best of 8 codes) | 94 to 106 MHz | 95.87 MHz | tt at 85 C | ac |
+| Butterworth deviation, DC to f-3dB | at most 0.8 dB | 0.247 dB | ff_1v89_85 at 85 C | ac |
+| f-3dB at the design code, tt | 94 to 106 MHz | 96.46 MHz | tt | ac |
+| untrimmed f-3dB error (stretch) | -20 to 20 % | -9.6 % | ss_1v71_m40 | ac |
+| HD3, 300 mVppd at 20 MHz | at most -35 dBc | -43.63 dBc | ss_1v71_m40 | hd3 |
+| HD3 (stretch) | at most -40 dBc | -43.63 dBc | ss_1v71_m40 | hd3 |
+| output noise, 1 kHz to 200 MHz | at most 600 uVrms | 300 uVrms | ff_1v89_85 | noise |
+| active power | at most 9 mW | 6.78 mW | tt | hd3 |
+| power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.291 uA | ff_1v89_85 | standby |
+| wake-up to 2% amplitude and 20 mV common mode | at most 500 ns | 246 ns | ss_1v71_m40 | wake |
+| passband gain, pins to pins | -1 to 1 dB | 0.38 dB | ss_1v71_m40 | wake |
+| model f-3dB against the transistors, largest of 8 codes | at most 4 % | 0.81 % | ff_1v89_85 | model |
+| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 83.2 deg | ff_1v89_85 | cmfb |
+| core CMFB phase margin, extracted core alone | at least 45 deg | 75.2 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
+| integrating nodes after first reaching 0.6 V at wake, codes 0 and 7 | 0.6 to 1.6 V | 0.600 to 1.347 V | ff_1v89_85 | wake |
+| forward bias of any junction on those nodes and the on-state trim nodes | at most 0.1 V | 0.086 V | ss_1v71_m40 | wake |
+| output offset before trim, 3 sigma of 20 samples | reported | -9.95 to 13.73 mV | tt | offset |
+| supply rejection, 1 to 200 MHz, no mismatch | reported | 68.7 dB | ff_1v89_85 | psrr |
+| common-mode rejection, 1 to 200 MHz, no mismatch | reported | 84.7 dB | ff_1v89_85 | cmrr |
+| attenuation at 300 MHz, the first alias at 400 MS/s | reported | 28.7 dB | ss_1v71_m40 | ac |
 
-The offset comes mostly from the matching of the first-order cell's two unit transconductors, Gm03 and Gm33, which give about 62% of its variance. Node 3 has one unit in each direction, so a unit's input-referred offset reaches the output almost whole (0.94 mV per mV), while units on nodes 1 and 2 are divided down by the biquad's loop (0.26 and 0.15). Within a unit the input pair, the fixed PMOS loads and the split tail weigh about equally, and the lvt output followers add 15%. The CMFBs, the bias and the trim arrays add nothing. These shares come from `make offset-share` (threshold sensitivity of every transistor at tt on the schematic, times the kit's mismatch), which predicts 4.4 mV sigma against 5.5 mV from the 20 samples of `signoff sim signoff/filter.toml offset --corner tt --samples 20` with the extracted core.
+The three start-up rows and the psrr, cmrr and alias rows are the project's own, in `signoff/filter.toml`; the others are the specification's. The start-up window opens when a node first reaches 0.6 V after enable, so a node that never falls back reads 0.600 V.
 
-`make layout` predicts 97.3 MHz at the design code from the typical characterisation and the extracted wiring, against 97.0 MHz from the transistors at tt. That prediction comes from the linear model in `fleet_biquad/model.py`, not from a sign-off bench. What is not met or not built stands in `signoff/pending`, which CI prints.
+The model (`fleet_biquad/model.py`, fitted in `fleet_biquad/fit.py`) takes the unit's Gm, output conductance and second pole, the node and input capacitances, the trim switch resistance and the buffer's gain and pole from the characterisation at the same corner, and the node and trim wiring from the extracted core; it never reads the whole filter's response. `make model CORNER=X` prints its f-3dB and Butterworth deviation at every code against the transistors.
+
+The long jobs are recorded in `runs/` by `make sweeps` (14 min 44 s with `JOBS=8`, so CI does not run them), each with its command, corners and a digest of the files it simulated, which `tests/test_sweeps.py` checks against the tree:
+
+| record | content | result |
+|---|---|---|
+| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 95.87 to 101.2 MHz |
+| `runs/cutoff_monte_carlo.csv` | model Monte Carlo, 2000 samples, seed 1, process and mismatch from the kit | 76.1% within 94 to 106 MHz untrimmed, 100% trimmed; mismatch sigma 0.79 to 1.16 MHz in the model against 1.43 MHz from 20 transistor samples at tt |
+| `runs/hd3_amplitude.csv` | HD3 from 50 to 600 mVppd at 20 MHz, each corner | -35 dBc at 0.478, 0.442 and 0.504 Vppd at tt, ss_1v71_m40 and ff_1v89_85 |
+| `runs/hd3_tone.csv` | HD3 from 5 to 40 MHz at 300 mVppd, each corner | -54.3 to -58.0 dBc at 5 MHz, -40.3 to -41.6 dBc at 40 MHz |
+
+The model's mismatch sigma leaves out mismatch of the second pole, the output conductance and the bias, and 20 transistor samples carry about 16% uncertainty on theirs.
+
+What is not met or not built stands in `signoff/pending`, which CI prints. Today that is node 2's wiring on the drawn core (106.6 fF against a required value below 50 fF).
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, -40 to 85 C |
-| inp, inn | input | differential input, common mode 1.1 V, driven from 100 ohm differential |
+| inp, inn | input | differential input, common mode 1.0 to 1.2 V, driven from 100 ohm differential |
 | outp, outn | output | source-follower outputs, each loaded by a sampling switch and 0.5 pF |
 | en | input | high for operation, low for power-down, CMOS level |
 | trim0, trim1, trim2 | input | static binary trim code, CMOS levels |
-| iref | input | 20 uA reference current sunk by the macro; the path opens in power-down |
+| iref | input | 20 uA reference current sunk by the macro; in power-down the pin rises to its source's compliance and draws no current |
 
 EN and TRIM must be full CMOS levels. A pin held at mid-rail draws crowbar current in its input inverter and leaves a trim switch half on.
 
@@ -54,9 +72,22 @@ The macro has no clocked logic. EN and TRIM are static levels buffered by transi
 
 ## Layout
 
-The biquad core (units, integrating capacitor pairs, trim arrays and CMFBs of nodes 1 and 2) is drawn by `layout/biquad.tcl` in Magic from the kit's device generators, with its device sizes read from the netlists and `design/filter.spice` at draw time. The 11 units stand in one row with a dummy unit at each end, and each integrating pair is one block with its trim array and dummy capacitors. The core measures about 1292 by 99 um. Sign-off finds no DRC error in Magic's rules or the kit's KLayout deck, and netgen matches it to `circuit/biquad.spice`. The rest of the macro is not drawn yet.
+The biquad core (units, integrating capacitor pairs, trim arrays and CMFBs of nodes 1 and 2) is drawn in Magic from the kit's device generators by `layout/biquad.tcl`, `layout/kit.tcl` and `layout/tier.tcl`, with its device sizes read from the netlists and `design/filter.spice` at draw time. It stands in three tiers, 745.3 by 255.6 um, with C1 and C2 central and facing each other, node 2's units in the middle tier and the input units in the top one. Each tier's left half is placed and routed and then mirrored with every p and n net exchanged. Paired units have their input pair, tails and loads split A B B A with dummies at the row ends, and the trim arrays' p and n units are interleaved around their pair. `make layout` prints each pair's extracted capacitance to every other net on both sides and fails when the sides differ by more than 2% or 1 fF. Node 2 carries 106.6 fF of floating-equivalent wiring against the required value below 50 fF, and stands in `signoff/pending`. Sign-off finds no DRC error in Magic's rules or the kit's KLayout deck, and netgen matches the core to `circuit/biquad.spice`. The first-order cell, buffers and bias are not drawn yet; the plan leaves room for them beside the core.
+
+Magic's extraction of the kit counts metal 4 over metal 3 across every MIM, although the top plate lies between the two metals: a lone 20.24 um MIM gets 36.7 fF between its own plates, 4.4% of its capacitance, which the MIM model already holds. `make extract` therefore draws each MIM size of the core alone, extracts it with `signoff extract`, and takes what that lone MIM gets between its plates off the capacitance between the two nets of every MIM of that size (`fleet_biquad/mim_overlap.py`). It removes 495.1 fF over 33 net pairs of the current core and changes nothing else, which `tests/test_mim_overlap.py` shows on a lone MIM with and without plain metal 4 over metal 3 beside it. Sign-off (`extracted = "$core_netlist"` on the core in both configurations), the design, the model and every bench read that netlist, `build/layout/biquad_extracted.spice`.
 
 ![biquad core](doc/biquad_layout.png)
+
+## Planted faults
+
+| fault | slip | caught by | figure in CI's run |
+|---|---|---|---|
+| cmfb_polarity | the CMFB error amplifier's inputs swapped | spec:cmfb_phase_margin | -139.2 deg at ss_1v71_m40 |
+| degeneration_half_length | the unit's degeneration resistor at half its length, the core redrawn from it | spec:response_typical | 113.7 MHz at tt |
+| model_core_wiring | the model bench reads the core from its schematic and loses the drawn wiring | spec:model_agreement | 9.89% at ff_1v89_85 |
+| capacitor_pair | xc1b drawn as the mirror of xc1a with its plates led to the other tracks, so both top plates sit on n1p | lvs (`signoff/biquad.toml`) | 45 MIMs in the layout against 46 |
+
+Each is a patch in `tests/faults/` that sign-off applies to a copy of the project.
 
 ## Running
 
@@ -82,7 +113,11 @@ make check
 | `make typical` | the main benches at tt, printing each row's figure |
 | `make crossings` | every bench but the offset run at the crossings beyond the locked corners (`benches/crossings.toml`), outside CI |
 | `make offset-share` | each block's share of the output offset at tt |
-| `make plots`, `make layout-image` | `doc/response.png` from the ac runs of the last `signoff run`, and `doc/biquad_layout.png` |
+| `make model CORNER=NAME` | the model fitted to the blocks at one corner against the whole filter's transistors at every code |
+| `make sweeps JOBS=N` | the long jobs of `runs/`: trim code against corner, the model Monte Carlo of cutoff, HD3 against level and tone |
+| `make headroom CORNER=NAME` | Vds less Vdsat of every saturated device and the overdrive of every switch that is on, at 1.0, 1.1 and 1.2 V input common mode, on the schematic |
+| `make junctions CORNER=NAME` | the follower's well junction expressions against the kit's diodes, in small signal |
+| `make plots`, `make datasheet`, `make layout-image` | the datasheet's plots and its characteristics table from the last `signoff run` and `runs/`, and `doc/biquad_layout.png` |
 
 ## Files
 
@@ -90,9 +125,10 @@ make check
 |---|---|
 | circuit/ | one subcircuit a file: ota, cmfb, bias, buffer, trim, biquad, first_order, filter |
 | design/filter.spice | the generated design: capacitor and trim sizes, unit multiples, design trim code |
-| layout/ | the Magic script of the biquad core and the image script |
-| benches/ | ngspice decks: ac, hd3, noise, wake, standby, cmfb, core_cmfb, offset, offset_share, the characterisation decks and the crossings configuration |
-| fleet_biquad/ | pole equations, linear model, design, characterisation, extraction reader, layout device list, measurements and the benches' post steps |
+| layout/ | the Magic scripts of the biquad core (top placement, kit cells, tiers), the lone MIM script and the image script |
+| benches/ | ngspice decks: ac, hd3, noise, wake, standby, cmfb, core_cmfb, psrr, cmrr, offset, offset_share, headroom, the characterisation decks, and the crossings and headroom configurations |
+| fleet_biquad/ | pole equations, linear model and its fit, design, characterisation, extraction reader, MIM correction, layout plan, headroom report, well junction check, sweeps, plots, datasheet table, measurements and the benches' post steps |
+| runs/ | the records of `make sweeps` and their configuration |
 | signoff/ | the sign-off configurations of the filter (kind models) and the core (kind analog), the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
 | doc/ | datasheet, design review, design notes and plots |
