@@ -83,8 +83,8 @@ Magic's extraction of the kit counts metal 4 over metal 3 across every MIM, alth
 | fault | slip | caught by | figure in CI's run |
 |---|---|---|---|
 | cmfb_polarity | the CMFB error amplifier's inputs swapped | spec:cmfb_phase_margin | -139.2 deg at ss_1v71_m40 |
-| degeneration_half_length | the unit's degeneration resistor at half its length, the core redrawn from it | spec:response_typical | 113.7 MHz at tt |
-| model_core_wiring | the model bench reads the core from its schematic and loses the drawn wiring | spec:model_agreement | 9.89% at ff_1v89_85 |
+| degeneration_half_length | the unit's degeneration resistor at half its length, the core redrawn from it | spec:response_typical | 112.6 MHz at tt |
+| model_core_wiring | the model bench reads the core from its schematic and loses the drawn wiring | spec:model_agreement | 16.93% at ff_1v89_85 |
 | capacitor_pair | xc1b drawn as the mirror of xc1a with its plates led to the other tracks, so both top plates sit on n1p | lvs (`signoff/biquad.toml`) | 45 MIMs in the layout against 46 |
 
 Each is a patch in `tests/faults/` that sign-off applies to a copy of the project.
