@@ -103,15 +103,16 @@ def table(configuration, found, run):
     ]
     for row in rows(configuration):
         name = row["name"]
-        cells, margins = [], []
+        cells, margins, measured = [], [], False
         for corner in CORNERS:
             text, at = cell(found, name, corner)
+            measured = measured or bool(at)
             if row.get("corners") and corner not in row["corners"]:
                 text = f"({text})" if at else "not stated"
             else:
                 margins += [m for m in (margin(row, value) for value in at) if m is not None]
             cells.append(text)
-        if not any(at for at in (cell(found, name, corner)[1] for corner in CORNERS)):
+        if not measured:
             raise DatasheetError(f"row {name} has no value in the run")
         least = f"{min(margins):.3g} {row.get('unit', '')}".strip() if margins else ""
         lines += [

@@ -44,10 +44,11 @@ def corner_label(corner, celsius, code=None):
     return f"{corner}, {celsius} C" + (f", code {code}" if code is not None else "")
 
 
-def finish(figure, axes, output, xlabel="frequency (Hz)"):
+def finish(figure, axes, output, xlabel="frequency (Hz)", grid="both"):
     for one in axes:
-        one.set_xlabel(xlabel)
-        one.grid(True, which="both", alpha=0.3)
+        if xlabel:
+            one.set_xlabel(xlabel)
+        one.grid(True, which=grid, alpha=0.3)
         one.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
@@ -160,13 +161,8 @@ def hd3_plot(runs, output):
         axes.set_ylabel("HD3 (dBc)")
     level.set_title("HD3 against output level, 20 MHz tone", fontsize=9)
     tone.set_title("HD3 against tone, 300 mVppd", fontsize=9)
-    for axes in (level, tone):
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    pyplot.close(figure)
-    print(f"wrote {output}")
+    # each axis has its own label
+    finish(figure, (level, tone), output, xlabel=None, grid="major")
 
 
 PLOTS = {"response": response_plot, "noise": noise_plot, "wake": wake_plot}
