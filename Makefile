@@ -3,17 +3,18 @@ CORNER ?= tt
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac hd3 noise wake standby cmfb
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/filter.limits.toml | head -n 3)
+CHECK_CORNER = @echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make $@: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
 
 .PHONY: char design typical test check layout draw extract layout-image crossings plots datasheet model sweeps headroom junctions
 
 char:
-	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
+	$(CHECK_CORNER)
 	signoff sim signoff/filter.toml char --corner $(CORNER)
 	@test -s build/char/$(CORNER).csv
 
 # the model fitted to the blocks at one corner against the whole filter's transistors, with the drawn core
 model:
-	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make model: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
+	$(CHECK_CORNER)
 	@test -s build/layout/biquad.gds || { echo "make model: no drawn core; run make layout" >&2; exit 1; }
 	signoff sim signoff/filter.toml model --corner $(CORNER) --out build/model
 	@sed -n '/^model at /,$$p' build/model/spec/model/$(CORNER)/command.log
@@ -76,7 +77,7 @@ datasheet:
 # Vds less Vdsat of every saturated device and the overdrive of every switch that is on, at input common modes
 # of 1.0, 1.1 and 1.2 V, on the whole filter's schematic; outside CI, so its configuration is under benches/
 headroom:
-	@echo " $(CORNERS) " | grep -q " $(CORNER) " || { echo "make headroom: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2; }
+	$(CHECK_CORNER)
 	signoff sim benches/headroom.toml headroom --corner $(CORNER) --schematic --out build/headroom/$(CORNER)
 	$(PYTHON) -m fleet_biquad.headroom --report build/headroom/$(CORNER)/spec/headroom/$(CORNER)
 
