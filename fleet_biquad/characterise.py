@@ -28,21 +28,37 @@ class CharacterisationError(Exception):
     pass
 
 
-def simulate(deck, header, netlist, folder, includes=(), timeout=600):
+def run(path, label, timeout=600):
+    """ngspice on a deck written in its run folder, its log beside it; any failure is raised."""
+    folder = path.parent
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{path.stem}.log").write_text(log)
+    if done.returncode or (found := ERROR.search(log)):
+        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise CharacterisationError(f"{label}: ngspice failed ({reason}); see {folder / (path.stem + '.log')}")
+    return log
+
+
+def simulate(deck, header, netlist, folder, includes=(), timeout=600, control="", name=None):
     """Run a deck of benches/ on sign-off's header and netlist, and any files of the run folder after them."""
     body = (ROOT / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    name = Path(deck).stem
+    name = name or Path(deck).stem
     path = folder / f"{name}.sp"
     # the netlist comes first, since ngspice keeps the first definition of a subcircuit
     lines = [f"{name} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", *(f".include {file}" for file in (header, netlist, *includes)), body]
-    path.write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or (found := ERROR.search(log)):
-        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
-        raise CharacterisationError(f"{deck}: ngspice failed ({reason}); see {folder / (name + '.log')}")
-    return read_figures(log)
+    path.write_text("\n".join([*lines, control] if control else lines))
+    return read_figures(run(path, deck, timeout))
+
+
+def characterisation(header, netlist, folder):
+    """Every figure of the characterisation decks, each present and finite."""
+    figures = {}
+    for deck in DECKS:
+        figures |= simulate(deck, header, netlist, folder)
+    if absent := [name for name in UNITS if name not in figures or not math.isfinite(figures[name])]:
+        raise CharacterisationError(f"no value for {', '.join(absent)}")
+    return figures
 
 
 def write_table(path, figures):
@@ -61,12 +77,8 @@ def main():
     except KeyError as missing:
         print(f"error: {missing} is not set; run this through make char CORNER=NAME", file=sys.stderr)
         return 1
-    figures = {}
     try:
-        for deck in DECKS:
-            figures |= simulate(deck, header, netlist, folder)
-        if absent := [name for name in UNITS if name not in figures or not math.isfinite(figures[name])]:
-            raise CharacterisationError(f"no value for {', '.join(absent)}")
+        figures = characterisation(header, netlist, folder)
     except CharacterisationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,11 +7,10 @@ sign-off's own header and models.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .characterise import ERROR, ROOT
+from .characterise import CharacterisationError, simulate
 
 DECK = "benches/headroom.sp"
 INPUT_COMMON_MODES = ("1.0", "1.1", "1.2")
@@ -190,29 +189,16 @@ def format_report(rows, common_modes=INPUT_COMMON_MODES):
     return "\n".join(lines)
 
 
-def simulate(folder, header, netlist, control, name):
-    body = (ROOT / DECK).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join([f"{name} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}",
-                               f".include {header}", f".include {netlist}", body, control]))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or (found := ERROR.search(log)):
-        reason = found[0] if done.returncode == 0 else f"exit code {done.returncode}"
-        raise HeadroomError(f"{DECK}: ngspice failed ({reason}); see {folder / (name + '.log')}")
-    return log
-
-
 def run():
     """The command bench: list the devices, take their operating points, print the least figures."""
     header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     for common_mode in INPUT_COMMON_MODES:
         (folder / f"devices_{common_mode}.txt").unlink(missing_ok=True)
-    simulate(folder, header, netlist, "\n".join([".control", "set num_threads=1", "op", "display > vectors.txt", ".endc", ".end"]), "devices")
+    listing = "\n".join([".control", "set num_threads=1", "op", "display > vectors.txt", ".endc", ".end"])
+    simulate(DECK, header, netlist, folder, timeout=900, control=listing, name="devices")
     names = device_names((folder / "vectors.txt").read_text())
-    simulate(folder, header, netlist, probe_control(names), "headroom")
+    simulate(DECK, header, netlist, folder, timeout=900, control=probe_control(names), name="headroom")
     rows = headroom(folder, vdd)
     (folder / REPORT).write_text(format_report(rows) + "\n")
     print(f"devices = {len(rows)}")
@@ -247,7 +233,7 @@ def main():
     except KeyError as missing:
         print(f"error: {missing} is not set; run this through make headroom CORNER=NAME", file=sys.stderr)
         return 1
-    except HeadroomError as error:
+    except (HeadroomError, CharacterisationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

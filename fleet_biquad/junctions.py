@@ -5,11 +5,10 @@ It runs as the sign-off tool's command bench, so both sides see the corner's hea
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .characterise import ERROR
+from .characterise import CharacterisationError, run
 
 LIMIT_PCT = 5.0
 STEP = 0.1
@@ -121,13 +120,9 @@ def main():
     try:
         path = folder / "junctions.sp"
         path.write_text(deck(expression_lines(netlist.read_text()), vdd, header))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-        log = done.stdout + done.stderr
-        (folder / "junctions.log").write_text(log)
-        if done.returncode or (failed := ERROR.search(log)):
-            raise JunctionError(f"ngspice failed ({failed[0] if done.returncode == 0 else done.returncode}); see {folder / 'junctions.log'}")
+        log = run(path, path.name)
         result = figures(compare(log, vdd), vdd - OUTPUT_COMMON_MODE)
-    except JunctionError as error:
+    except (JunctionError, CharacterisationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -30,15 +30,6 @@ def resolved(deck, folder):
     return path
 
 
-def characterisation(header, netlist, folder):
-    figures = {}
-    for deck in characterise.DECKS:
-        figures |= characterise.simulate(deck, header, netlist, folder)
-    if absent := [name for name in characterise.UNITS if name not in figures or not math.isfinite(figures[name])]:
-        raise characterise.CharacterisationError(f"no value for {', '.join(absent)}")
-    return figures
-
-
 def core_capacitance(netlist, folder):
     """What fit.drawn_core reads from the core that sign-off simulates, and which core that is."""
     core = fit.core_subcircuit(netlist, folder)
@@ -76,7 +67,7 @@ def main():
         print(f"error: {missing} is not set; run this through make model CORNER=NAME", file=sys.stderr)
         return 1
     try:
-        char = characterisation(header, netlist, folder)
+        char = characterise.characterisation(header, netlist, folder)
         drawn, source = core_capacitance(netlist, folder)
         circuit = fit.fit(char, fit.read_sizes(), *drawn)
         predicted = fit.cutoffs(circuit)
