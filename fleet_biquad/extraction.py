@@ -130,8 +130,13 @@ def balance(elements):
     return rows
 
 
+def excess(one, two):
+    """How far two sides differ beyond what they may."""
+    return abs(one - two) - max(SIDE_LEAST, SIDE_SHARE * max(one, two))
+
+
 def disagrees(one, two):
-    return abs(one - two) > max(SIDE_LEAST, SIDE_SHARE * max(one, two))
+    return excess(one, two) > 0
 
 
 def bottom_plates(elements, array, bits=3):
@@ -169,13 +174,13 @@ def main(argv=None):
     for pair, net, one, two in rows:
         if max(one, two) >= 0.05e-15:
             mark = " (apart)" if disagrees(one, two) else ""
-            print(f"| {pair[0]}/{pair[1]} | {net}/{other_side(net)} | {one * 1e15:.2f} | {two * 1e15:.2f}{mark} |"
-                  if other_side(net) != net else f"| {pair[0]}/{pair[1]} | {net} | {one * 1e15:.2f} | {two * 1e15:.2f}{mark} |")
+            to = net if other_side(net) == net else f"{net}/{other_side(net)}"
+            print(f"| {pair[0]}/{pair[1]} | {to} | {one * 1e15:.2f} | {two * 1e15:.2f}{mark} |")
         failed += disagrees(one, two)
-        excess = abs(one - two) - max(SIDE_LEAST, SIDE_SHARE * max(one, two))
-        if pair not in worst or excess > worst[pair][0]:
-            worst[pair] = (excess, net, one, two)
-    for pair, (excess, net, one, two) in worst.items():
+        beyond = excess(one, two)
+        if pair not in worst or beyond > worst[pair][0]:
+            worst[pair] = (beyond, net, one, two)
+    for pair, (_, net, one, two) in worst.items():
         print(f"{pair[0]}/{pair[1]}: worst to {net}, {one * 1e15:.2f} against {two * 1e15:.2f} fF")
     for array in ("xtrim1", "xtrim2"):
         one, two = bottom_plates(elements, array)
