@@ -94,9 +94,6 @@ def flatten(cells, name, scope, nets=None, prefix="", group=""):
 
 
 PAIRS = (("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"))
-# the unit's halves: each device and the one that mirrors it
-UNIT_TWINS = {"xm1": "xm2", "xt1": "xt2", "xf1": "xf2", "xc1": "xc2", "xclead1": "xclead2", "xrdeg": "xrdeg"}
-CMFB_TWINS = {"xrsensep": "xrsensen", "xcsensep": "xcsensen", "xcffp": "xcffn", "xmclampp": "xmclampn"}
 RAIL = {"nfet": "vss", "pfet": "vdd", "res": "vss", "cap": "vss"}
 # Node 2's tier packs its channel tighter than the others: the gap between tracks, the clearance about each
 # integrating node and the width of a signal track, in um. Its verticals are most of node 2's wiring, and the other
@@ -116,7 +113,7 @@ def owner(device):
     return device["name"].rsplit("/", 1)[0] if "/" in device["name"] else ""
 
 
-def piece(device, count, index, twin_of=None):
+def piece(device, count, index):
     """One of count parallel pieces of a device, by width, with as many fingers as divide evenly."""
     fingers = int(device["nf"])
     if fingers % count and count % fingers:
@@ -306,6 +303,10 @@ def tcl_device(device):
             f"{device.get('single', 0)} {device.get('align', '-')}}}")
 
 
+def tcl_row(devices):
+    return "{" + " ".join(tcl_device(device) for device in devices) + "}"
+
+
 def tcl_parameters(cell, ports, tiers, mirror):
     lines = [f"set cell {cell}", f"set ports {{{' '.join(ports)}}}"]
     lines.append("set mirror {" + " ".join(f"{a} {b}" for a, b in sorted(mirror.items())) + "}")
@@ -314,12 +315,12 @@ def tcl_parameters(cell, ports, tiers, mirror):
         channel = "".join(f" {key} {value:g}" for key, value in tier.get("channel", {}).items())
         lines.append(f" {{flip {tier['flip']}{channel}")
         lower, upper = tier["centre"]
-        lines.append("  centre {{" + " ".join(tcl_device(d) for d in lower) + "} {" + " ".join(tcl_device(d) for d in upper) + "}}")
+        lines.append(f"  centre {{{tcl_row(lower)} {tcl_row(upper)}}}")
         lines.append("  groups {")
         for name, lower, upper in tier["groups"]:
             lines.append(f"   {{{name}")
-            lines.append("    {" + " ".join(tcl_device(d) for d in lower) + "}")
-            lines.append("    {" + " ".join(tcl_device(d) for d in upper) + "}}")
+            lines.append(f"    {tcl_row(lower)}")
+            lines.append(f"    {tcl_row(upper)}}}")
         lines.append("  }}")
     lines.append("}")
     return "\n".join(lines) + "\n"
