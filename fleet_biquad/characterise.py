@@ -40,6 +40,11 @@ def run(path, label, timeout=600):
     return log
 
 
+def sign_off_paths():
+    """Sign-off's header, netlist and run folder for a command bench; a KeyError names the variable not set."""
+    return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+
+
 def simulate(deck, header, netlist, folder, includes=(), timeout=600, control="", name=None):
     """Run a deck of benches/ on sign-off's header and netlist, and any files of the run folder after them."""
     body = (ROOT / deck).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
@@ -73,7 +78,7 @@ def write_table(path, figures):
 def main():
     try:
         corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header, netlist, folder = sign_off_paths()
     except KeyError as missing:
         print(f"error: {missing} is not set; run this through make char CORNER=NAME", file=sys.stderr)
         return 1

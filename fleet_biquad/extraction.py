@@ -69,7 +69,10 @@ def floating_equivalent(elements, positive, negative, trim=None):
 
 def wiring(path, nodes=NODES):
     """Floating-equivalent wiring capacitance of each integrating node, in farads."""
-    elements = capacitors(path)
+    return node_wiring(capacitors(path), nodes)
+
+
+def node_wiring(elements, nodes=NODES):
     return {node: floating_equivalent(elements, *pair) for node, pair in nodes.items()}
 
 
@@ -157,7 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         elements = capacitors(args.netlist)
-        nodes = wiring(args.netlist)
+        nodes = node_wiring(elements)
     except ExtractionError as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1

@@ -64,8 +64,8 @@ def drawn_core(core):
     Wiring between a node and its own trim capacitors' switch side stands in parallel with the trim capacitors,
     so extraction.floating_equivalent leaves it out and it is shared over the array's units here.
     """
-    wire = extraction.wiring(core)
     elements = extraction.capacitors(core)
+    wire = extraction.node_wiring(elements)
     across, switch_side = {}, {}
     for node, (positive, negative, trim) in extraction.NODES.items():
         own = {positive: re.compile(rf"{trim}_a\d$"), negative: re.compile(rf"{trim}_b\d$")}

@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from .characterise import CharacterisationError, simulate
+from .characterise import CharacterisationError, sign_off_paths, simulate
 
 DECK = "benches/headroom.sp"
 INPUT_COMMON_MODES = ("1.0", "1.1", "1.2")
@@ -168,19 +168,19 @@ def short(name):
 def format_report(rows, common_modes=INPUT_COMMON_MODES):
     width = max(len(short(name)) for name in rows)
     head = " ".join(f"{common_mode + ' V':>9}" for common_mode in common_modes)
-    lines = [f"{'saturated device':<{width}} {head}   Vds less Vdsat in mV at each input common mode"]
-    for title, kind in (("saturated", "saturated"), ("switch", "switch")):
-        if title == "switch":
-            lines += ["", f"{'switch':<{width}} {head}   Vgs less Vth in mV of each switch that is on"]
+    lines = []
+    for kind, title, meaning in (("saturated", "saturated device", "Vds less Vdsat in mV at each input common mode"),
+                                 ("switch", "switch", "Vgs less Vth in mV of each switch that is on")):
+        if lines:
+            lines.append("")
+        lines.append(f"{title:<{width}} {head}   {meaning}")
         for name in sorted(rows):
             row_kind, by_mode = rows[name]
             if row_kind != kind:
                 continue
-            cells, mark = [], ""
-            for common_mode in common_modes:
-                figure, flag, note = by_mode[common_mode]
-                cells.append(f"{1e3 * figure:9.1f}" if figure is not None else f"{note:>9}")
-                mark = "  FLAGGED" if flag or mark else ""
+            cells = [f"{1e3 * figure:9.1f}" if figure is not None else f"{note:>9}" for figure, _, note in
+                     (by_mode[common_mode] for common_mode in common_modes)]
+            mark = "  FLAGGED" if any(by_mode[common_mode][1] for common_mode in common_modes) else ""
             lines.append(f"{short(name):<{width}} {' '.join(cells)}{mark}")
     triode = [name for name in sorted(rows) if rows[name][0] == "triode"]
     if triode:
@@ -191,7 +191,7 @@ def format_report(rows, common_modes=INPUT_COMMON_MODES):
 
 def run():
     """The command bench: list the devices, take their operating points, print the least figures."""
-    header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    header, netlist, folder = sign_off_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
     for common_mode in INPUT_COMMON_MODES:
         (folder / f"devices_{common_mode}.txt").unlink(missing_ok=True)

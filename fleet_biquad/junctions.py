@@ -6,9 +6,8 @@ It runs as the sign-off tool's command bench, so both sides see the corner's hea
 import os
 import re
 import sys
-from pathlib import Path
 
-from .characterise import CharacterisationError, run
+from .characterise import CharacterisationError, run, sign_off_paths
 
 LIMIT_PCT = 5.0
 STEP = 0.1
@@ -112,7 +111,7 @@ def figures(found, output_bias):
 
 def main():
     try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header, netlist, folder = sign_off_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"error: {missing} is not set; run this through signoff sim benches/headroom.toml junctions", file=sys.stderr)

@@ -68,9 +68,10 @@ class Run:
 
 def digest(files):
     """sha256 over the named files of the tree (globs allowed), each path and content in path order."""
-    paths = sorted({path for pattern in files for path in ROOT.glob(pattern) if path.is_file()})
-    if missing := [pattern for pattern in files if not any(ROOT.glob(pattern))]:
+    matched = {pattern: list(ROOT.glob(pattern)) for pattern in files}
+    if missing := [pattern for pattern, found in matched.items() if not found]:
         raise SweepError(f"no file matches {', '.join(missing)}")
+    paths = sorted({path for found in matched.values() for path in found if path.is_file()})
     hashed = hashlib.sha256()
     for path in paths:
         hashed.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")

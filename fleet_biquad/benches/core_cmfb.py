@@ -5,11 +5,10 @@ The loops close inside the core, so the bench opens them in the netlist itself: 
 vcmfbN becomes a port, so that benches/core_cmfb.sp can inject between the two as benches/cmfb.sp does.
 """
 
-import os
 import sys
 from pathlib import Path
 
-from ..characterise import CharacterisationError
+from ..characterise import CharacterisationError, sign_off_paths
 from ..characterise import simulate as simulate_deck
 from ..measure import MeasureError
 from ..ngspice import OutputError
@@ -79,7 +78,7 @@ def simulate(folder, header, netlist):
 
 def main():
     try:
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header, netlist, folder = sign_off_paths()
     except KeyError as missing:
         print(f"error: {missing} is not set; this bench runs as the sign-off tool's command bench", file=sys.stderr)
         return 1

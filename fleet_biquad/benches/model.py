@@ -62,7 +62,7 @@ def table(circuit, predicted, measured):
 def main():
     try:
         corner = os.environ["SIGNOFF_CORNER"]
-        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        header, netlist, folder = characterise.sign_off_paths()
     except KeyError as missing:
         print(f"error: {missing} is not set; run this through make model CORNER=NAME", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import numpy
 
 from .. import measure
 from ..ngspice import OutputError, read_table
-from .common import report, run_folder, supply
+from .common import main, supply
 
 TONE = 20e6
 ENABLE = 50e-9
@@ -199,20 +199,14 @@ def startup(found, vdd):
     return {"startup_least_v": least, "startup_greatest_v": greatest, "forward_bias_v": max(forward)}
 
 
-def main():
-    """Print every figure and name each broken start-up window; the start-up rows judge the figures."""
-    try:
-        folder = run_folder()
-        result = figures(folder)
-        found, broken = codes(folder, supply())
-        report(result | found)
-    except (OutputError, measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def wake_and_startup(folder):
+    """Every figure, each broken start-up window named on stderr; the start-up rows judge the figures."""
+    result = figures(folder)
+    found, broken = codes(folder, supply())
     for reason in broken:
         print(f"window broken: {reason}", file=sys.stderr)
-    return 0
+    return result | found
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main(wake_and_startup)
