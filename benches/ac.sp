@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 op
-print v(xdut.xbiquad.n1p) v(xdut.n2p) v(xdut.n3p) v(outp) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.xfirst.xgm03_1.sp)
+print v(xdut.n1p) v(xdut.n2p) v(xdut.n3p) v(outp) v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.xfirst.xgm03_1.sp)
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset

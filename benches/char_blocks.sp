@@ -19,6 +19,8 @@ xcmfb sense_p sense_n cmref nbias cmfb_out 0 vdd vdd 0 cmfb
 * buffer into the sampling load
 vbuffer_in buffer_in 0 dc {vcm} ac 1
 xbuffer buffer_in buffer_out nbias 0 vdd 0 buffer
+xwell buffer_out vdd buffer_well
+cwell buffer_out vdd 8.97f
 xsample buffer_out vdd sample 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xhold sample 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
@@ -33,7 +35,7 @@ xmim_large mim_large 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vtrim_p trim_p 0 dc {vcm} ac 0.5
 vtrim_n trim_n 0 dc {vcm} ac -0.5
 vtrim0 trim0 0 {vdd*code}
-xtrim trim_p trim_n trim0 0 0 vdd 0 trim cunit_w=20 cunit_l=20 switch_w=4
+xtrim trim_p trim_n trim0 0 0 0 vdd 0 trim cunit_w=20 cunit_l=20 switch_w=4
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ ccmfb vcmfb 0 1m
 * unit under test
 vip inp 0 dc {vcm} ac 0.5 sin({vcm} 0.075 20meg 20n)
 vin inn 0 dc {vcm} ac 0.5 180 sin({vcm} -0.075 20meg 20n)
-xdut inp inn dutp dutn vcmfb vbn vbp vddu vss ota
+xdut inp inn dutp dutn vcmfb vbn vbp vss vddu vss ota
 vsp outp dutp 0
 vsn outn dutn 0
 vop outp 0 dc {vcm} ac 0
@@ -36,7 +36,7 @@ von outn 0 dc {vcm} ac 0
 * next unit as the load
 vlp outp loadp 0
 vln outn loadn 0
-xload loadp loadn loadoutp loadoutn vcmfb vbn vbp vdd vss ota
+xload loadp loadn loadoutp loadoutn vcmfb vbn vbp vss vdd vss ota
 vlop loadoutp 0 {vcm}
 vlon loadoutn 0 {vcm}
 

@@ -9,7 +9,7 @@ xphy_diode mirror mirror phy phy sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32
 xphy_out iref mirror phy phy sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 ven en_source 0 {vdd}
 ren en_source en 200
-xbias iref en vbn vbnc vbnb vbp vcm pd pdb vdd 0 bias
+xbias iref en vbn vbnc vbnb vbp vcm pd parked pdb sleep vdd 0 bias
 vinput input 0 1.1
 .param code=0
 vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
@@ -19,7 +19,7 @@ rtrim0 trim0_source trim0 200
 rtrim1 trim1_source trim1 200
 rtrim2 trim2_source trim2 200
 
-xcore input input n2p n2n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb vdd 0 vcmfb1 load1 vcmfb2 load2 biquad_open
+xcore input input n1p n1n n2p n2n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb sleep vdd 0 vcmfb1 load1 vcmfb2 load2 biquad_open
 
 * loop breaks between each CMFB output and the loads it drives
 vprobe1 load1 vcmfb1 dc 0 ac 0

@@ -39,16 +39,16 @@ end
 
 * trim arrays
 foreach trim xbiquad.xtrim1 xbiquad.xtrim2 xfirst.xtrim3
-  foreach part xinv0b xinv0d xinv1b xinv1d xinv2b xinv2d xs0 xs1a xs1b xs2a xs2b xs2c xs2d xd0a xd0b xd1a xd1b xd2a xd2b
+  foreach part xnor0c xnor0d xnor1c xnor1d xnor2c xnor2d xinv0b xinv1b xinv2b xs0 xs1a xs1b xs2a xs2b xs2c xs2d xd0a xd0b xd1a xd1b xd2a xd2b
     set devices = ( $devices m.xdut.{$trim}.{$part}.$nfet )
   end
-  foreach part xinv0a xinv0c xinv1a xinv1c xinv2a xinv2c
+  foreach part xnor0a xnor0b xnor1a xnor1b xnor2a xnor2b xinv0a xinv1a xinv2a
     set devices = ( $devices m.xdut.{$trim}.{$part}.$pfet )
   end
 end
 
 * output buffers
-foreach buffer xbufferp xbuffern
+foreach buffer xbuffers.xbufferp xbuffers.xbuffern
   foreach part xfollower1 xfollower2 xfollower3 xfollower4
     set devices = ( $devices m.xdut.{$buffer}.{$part}.$lvt )
   end

@@ -6,11 +6,17 @@
 .include biquad.spice
 .include first_order.spice
 .subckt filter inp inn outp outn en trim0 trim1 trim2 iref vdd vss
-xbias iref en vbn vbnc vbnb vbp vcm pd pdb vdd vss bias
-xbiquad inp inn n2p n2n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb vdd vss biquad
-xfirst n2p n2n n3p n3n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb vdd vss first_order
-xbufferp n3p outp vbnb pd vdd vss buffer
-xbuffern n3n outn vbnb pd vdd vss buffer
+xbias iref en vbn vbnc vbnb vbp vcm pd parked pdb sleep vdd vss bias
+xbiquad inp inn n1p n1n n2p n2n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb sleep vdd vss biquad
+xfirst n2p n2n n1p n1n n3p n3n trim0 trim1 trim2 vbn vbnc vbp vcm pd pdb sleep vdd vss first_order
+xbuffers n3p n3n outp outn vbnb parked vdd vss buffers
+
+* follower wells
+* The drawn pair's extraction carries the linear part of each well junction, so the schematic adds it here.
+xwellp outp vdd buffer_well
+xwelln outn vdd buffer_well
+cwell_outp outp vdd 8.97f
+cwell_outn outn vdd 8.97f
 
 * estimated wire loads
 * bias lines run the length of the unit row, about 400 um of metal 2 each

@@ -77,6 +77,47 @@ Start-up order
    pull-downs (l = 8) made it worse (-0.104 to -0.115 V). At l = 1 the pull-downs hold them at -0.063 to -0.072 V.
    Wake grew from 172 ns to 232 to 246 ns.
 
+Power-down entry
+   Neither edge order alone works on EN falling. With the loads off first, the tails (about 0.84 mA a side on
+   node 1) pulled the nodes below VSS, and with the tails off first the loads sent them to 1.7 V. The bias block
+   now runs the entry in steps: ``sleep`` rises first and each trim bit's NOR of its code bit and ``sleep`` pulls
+   every switch node, on or off, to VSS; the tails and both parts of each load then fall together from one
+   reference ramp with the CMFB still active; the park step waits until the tails are off (``xparktails``), and
+   only then does ``pdb`` fall and the clamps discharge each node pair. On EN rising ``sleep`` falls before the
+   integrating nodes leave VSS, so the off bits' pull-downs release first. The wake bench's burst on the extracted
+   core (``signoff sim signoff/filter.toml wake``) reads a wake of 224.6 to 266.0 ns, node 1 below 0.1 V 291 to 383
+   ns after EN falls, and a largest forward bias of 0.078 V at ss_1v71_m40 and 0.091 V at tt. At ff_1v89_85 a trim
+   switch node at code 0 still dips to -0.100 V (0.1003 V against 0.1 V) and node 3 falls back to 0.593 V after
+   first reaching 0.6 V; both rows stand in ``signoff/pending``.
+
+Trim pull-down drive
+   With the inverters of the trim gates at full strength, an off bit's switch node at tt dipped to -0.107 V when
+   the integrating node fell at entry, through the bit's capacitor and the hard pull-down. A weak PMOS (w = 0.42,
+   l = 8) in each gate's inverter slows the pull-down's gate and holds the dip within 0.1 V.
+
+Node low at ss
+   At ss_1v71_m40 node 1 fell back to 0.122 V after first reaching 0.6 V at wake. The strong holds that keep
+   each node pair at VSS in power-down came on from the sensed common mode, so the loads lifting the nodes at wake
+   could release them early. Each CMFB now latches its hold once the sensed common mode is down, the latch cuts
+   the sensing path, and the hold lasts until pd falls.
+
+First-order catch
+   The catch of the first-order cell released on an RC timer 250 to 400 ns after enable, after the output had
+   settled, and dipped the output common mode by 18 mV. The catch now ends when node 1 reaches its level, so
+   nothing releases after settling.
+
+CMFB balance
+   The error amplifier's PMOS diode and its dummy carried unequal currents, and the nodes sat 63 mV under the
+   reference at tt. With the diode and the dummy both w = 8, l = 1 and the tail at 30 uA, the nodes sit 4.5 to
+   8 mV under the reference at tt (``make headroom``), and the comments state that offset.
+
+Active power
+   Active power at tt was 6.78 mW against a target of 6.3 mW. The bias lines were cut (vbnb to 20 uA, the
+   common-mode divider lengthened to l = 16, its capacitor to 11.3 pF), and the unit transconductors keep their
+   current. ``signoff sim signoff/filter.toml hd3 --corner tt`` now reads 6.74 mW (6.25 mW at ss_1v71_m40, 7.20 mW
+   at ff_1v89_85), so the target is not met. The buffers' sinks (0.64 mA of it) are held by the sampling settling
+   row below, which they already miss. The target stays in ``signoff/pending``.
+
 Buffer
 ------
 
@@ -91,14 +132,25 @@ Well diode
    (76.6 ns), and with only the p-well diode left (91.3 ns). Fixed capacitances of 54 and 48 fF stood in after
    that. The fifth attempt holds: each junction is a charge expression (a ``Q=`` capacitor) of the kit diode's own
    area and perimeter capacitance, built-in potential, grading and temperature terms at the corner. The wake
-   transient converges at every corner, schematic and extracted, and ``signoff sim benches/headroom.toml
-   junctions --corner X`` puts the expression within 0.47% of the kit diode from 0 V to VDD at each corner (77.97 fF
-   at 0 V and 53.08 fF at the output's bias for the p-well at tt).
+   transient converges at every corner, schematic and extracted. The deep n-well's junction to the substrate sits
+   between the supplies and the schematic no longer carries it. The p-well junction now stands in ``buffer_well`` beside the
+   buffer, less the linear part that Magic's extraction of the drawn pair carries, and ``make junctions CORNER=X``
+   puts the expression and that linear part within 0.43% of the kit diode from 0 V to VDD at each corner (45.14 fF
+   at 0 V and 31.15 fF at the output's bias at tt).
 
 Outputs in power-down
    With EN low the follower gate and the sink were both off, so the sampling clock pumped the outputs to as much
    as 274 mV at tt before enable. A 1 um NMOS from each output to VSS now holds them, and only clock kicks of 29
    to 39 mV remain (wake bench, ``output_before_enable_mv``).
+
+Sampling settling
+   The buffer's own configuration (``signoff/buffer.toml``) bounds the error of the held sample at the end of
+   the 1.2 ns track phase, against the buffer's unloaded output at that instant, to 1 mV differential. With the
+   75 um sinks the error is 2.97 to 3.02 mV over the three locked corners (``signoff sim signoff/buffer.toml
+   buffer_settling``, schematic). Three recorded attempts read 3.10, 2.86 and 2.27 mV, none near the row. With an ideal source in
+   place of the buffer, the sampling switch and capacitor alone leave 1.05 to 1.33 mV, so no buffer current
+   reaches the row with this sampling load, and cutting the sink raises the error (4.9 mV at 37.5 um). The row
+   stands in ``signoff/pending`` with its best figure.
 
 Benches and flow
 ----------------
@@ -193,9 +245,60 @@ Node 2 wiring on the mirrored plan
    33 deg. Lengthening both node 2 tracks by 40 um adds 4 fF, so the trunk is about 30 fF, and with no trunk at all
    node 2 would still carry about 77 fF, about 50 fF of it inside the devices on node 2 (drains beside load gates,
    sources and internal unit nets). Below 50 fF therefore needs fewer or undivided device pieces on node 2 or fewer
-   units on it in the circuit, not another floor plan. ``make layout`` gives 106.6 fF on the merged tree, and the
-   row stands in ``signoff/pending`` as node2_wiring. The design takes the extracted wiring in, so C2's pair is
+   units on it in the circuit, not another floor plan. ``make layout`` gave 106.6 fF on that plan's last tree. The design takes the extracted wiring in, so C2's pair is
    sized on it.
+
+Two-dimensional plan
+   The mirrored plan's strips set the width by node 2's row and left about 28% of the area empty, and its rails
+   were widened to hold the aspect. The core is now rows of cells facing channels of metal 2 tracks, stacked
+   bottom up (``layout/biquad.tcl``): node 2's units, its CMFB, C2 and its trim array around channels K2a and K2b,
+   node 1's around K1 and K0, with the n1 tracks in their own channels. Each lone unit is drawn whole on the axis,
+   and each trim bit is common-centroid with half units (two a side for bit 0). ``make layout`` gives 254.1 by
+   425.2 um, every trim centroid 0.000 um apart and every unit's source nodes within 2% or 1 fF of the paired
+   units.
+
+Node 2 wiring on the two-dimensional plan
+   Node 2's floating-equivalent wiring is 174.8 fF on this plan (``make layout``), against the required value below
+   50 fF. Three attempts on it read 205.3, 186.3 and 175.6 fF. Of the 245 fF each side of node 2 couples to other
+   nets, 71.7 fF goes to vss, 33.2 fF to vdd, 29.2 fF to vcmfb2, 26.8 fF to vbp, 19.1 fF to the n1 pair and
+   11.8 fF to vbn (``make layout``'s pair table). The design takes the extracted wiring in, so C2's pair is sized on it, and the row
+   stays in ``signoff/pending`` as node2_wiring.
+
+C2 at the smallest MIM
+   On the extracted wiring node 2's own pair needs 8.7 fF a side, under the 2 um MIM that the design draws, and
+   ``make design`` stopped. The design now draws the smallest MIM when the excess is under a quarter of a trim
+   unit, which the trim takes up; the last pass lands at 2.29 um. Node 2's capacitance is now mostly wiring and
+   devices, so its spread over the passive corners follows theirs.
+
+C2 against the unit pins
+   The first pass of ``make layout`` sizes C2 on a 10 fF wiring estimate, a third larger than the extracted pass,
+   and its n2n pin column ran into xgm12_1's n2p pin at x = -49.5 um. C2 now stands left of both the trim array
+   and the pins of the unit row under it, whatever its size.
+
+Trim pair balance
+   Each bit's a and b straps ran the full width of the array at different heights, the a straps beside the
+   switch zone and its gate straps and the b straps under the capacitors, so the two sides of a bit had different
+   neighbours: 22.57 against 20.91 fF to vss on node 1's bit 0, and 1.32 against 0.20 fF to its gate on node 2's
+   bit 2. Both halves now draw a bit's two straps at the same heights with the nets exchanged, so each side lies
+   low on one half and high on the other. Bits 1 and 2 change heights at the axis through a strap crossing, and
+   bit 0 beside the centre switch. The largest difference left is 0.62 fF, on node 1's bit 0.
+
+Wake bench run time
+   On the extracted core each burst took about 7 minutes at tt, and the three runs of a corner (the design code,
+   codes 0 and 7) ran one after another in one ngspice, about 23 minutes a corner. The command now writes one deck
+   for each code and runs the three side by side, one thread each.
+
+Power-down window
+   With EN low for 350 ns, node 1 at ss_1v71_m40 was still at 0.166 V when EN rose again at 800 ns: the reference
+   ramp of the entry takes about 190 ns there before the clamps start, and node 1's 3.5 pF a side then falls on
+   the bounded clamp current, reaching 0.1 V 383 ns after EN fell. The bench now holds EN low for 450 ns, the
+   designed entry at ss_1v71_m40 and 50 ns more, and the second wake starts at 900 ns.
+
+Source probes on the extracted core
+   The extraction names a net only where its match with the schematic is unique, and the paired units are
+   interchangeable, so the wake bench found no ``xgm01_1_sp`` on the extracted core. The wake bench now runs as a
+   command that takes the far side of each lvt input pair finger from its node net as a unit source net, checks
+   that there are two for each of the core's eleven units, and adds them to the deck's probes.
 
 Supply and common-mode rejection
 --------------------------------
@@ -265,8 +368,9 @@ Centre of the range
    ss_1v71_m40 at 85 C to ff_1v89_85 at -40 C, while the codes span 1.77, so ff_1v89_85 at -40 C needed code 7
    and landed at 105.27 MHz, and ss_1v71_m40 at 85 C sat at 103.9 MHz on code 0. ``make design`` now centres
    the range so that code 0 at the slow extreme and code 7 at the fast extreme land equally far from 100 MHz. The
-   extremes are design constants, Gm over MIM area of ``make char`` at ss_1v71_m40 and 85 C (0.777 of typical)
-   and at ff_1v89_85 and -40 C (1.357), which puts the typical corner near 97 MHz at code 3.
+   extremes were first design constants copied by hand. ``make design`` now computes them from ``make char`` at
+   ss_1v71_85 and ff_1v89_m40, as the fixed-code cutoff over the typical one (0.789 at code 0 and 1.368 at code 7
+   on this tree, ``make layout``), which puts the typical corner near 97.4 MHz at code 3.
 
 Spread of the unit's Gm
    A unit's Gm follows mobility, and the cutoff at a fixed code falls about 20% from -40 to 85 C. Heavier

@@ -216,3 +216,82 @@ waveforms at the three corners.
      - low
      - The switch opens the common source of the reference and its mirrors, with full gate drive.
      - ``make headroom`` switch overdrive, flagged under 200 mV.
+   * - R25
+     - The strip core's 2.92 to 1 aspect came from supply rails widened to keep it; at the width their current
+       needs the core was 3.23 to 1, with about 28% of its area empty.
+     - high
+     - A two-dimensional plan of rows facing channels, whose height is what its devices and tracks need, with
+       rails at the widths of the README's table.
+     - ``make layout``'s printed size, 254.1 by 425.2 um.
+   * - R26
+     - 1,359 lines of layout code for one core, most of it a placer, a track packer, a channel fitter, a router
+       and a device-count check beside LVS.
+     - high
+     - Each drawn block is one short Magic script with its floor plan as a table of its left half, one mirror
+       loop, fixed tracks and written straps; Magic's DRC and netgen's LVS do the checking. The scripts of the core
+       and the buffer pair hold 924 lines.
+     - The scripts under ``layout/``, and DRC and LVS in ``signoff/biquad.toml`` and ``signoff/buffer.toml``.
+   * - R27
+     - The pending reason for node 2 put 50 fF inside the device pieces, where a hierarchical extraction found
+       28.4 fF, and all six node 2 units stood in one row with 620 um of routing a side.
+     - high
+     - Node 2's units, CMFB, C2 and trim array grouped around their own channels, with the n1 tracks apart.
+       Node 2 stays at 174.8 fF after three attempts on the plan, and the reason gives the coupling as extracted.
+     - ``make layout``'s node wiring, and the row node2_wiring of ``signoff/pending``.
+   * - R28
+     - The lone units were drawn as halves on either side of the axis, so their source nets carried 69 to 78 fF
+       against 27.9 to 32.0 fF on a paired unit.
+     - high
+     - Every unit is the same cell, and each lone unit is drawn whole on the axis.
+     - ``make layout``'s source-node table, every unit within 2% or 1 fF of the median.
+   * - R29
+     - Trim bit 0 was not common-centroid, its sides 70.8 um apart on node 1 and 33.4 um on node 2.
+     - medium
+     - Half units, two a side for bit 0, in columns whose two sides share one centroid.
+     - ``make layout``'s centroid report, every bit at 0.000 um.
+   * - R30
+     - Entering power-down drove the trim switch nodes to -0.39 to -0.85 V and left the off bits' nodes below VSS
+       through power-down; no bench took EN low after operation.
+     - high
+     - An entry in steps from the bias block: trim switch nodes held first, tails and loads ramped down together
+       with the CMFB active, then a bounded discharge; the off bits released before the nodes rise at wake.
+     - The wake bench's burst (wake, operation, power-down, wake again) at every corner and codes 0, 3 and 7, rows
+       ``startup_node_low``, ``startup_node_high`` and ``startup_forward_bias``.
+   * - R31
+     - PSRR and CMRR were published from runs with no mismatch; with 20 mismatch samples the worst are 44.5 and
+       55.0 dB, and no row states VDD to output common mode.
+     - medium
+     - Not built yet.
+     - The row mismatch_rejection of ``signoff/pending``.
+   * - R32
+     - The first-order catch released on a timer after the output had settled, and wake was judged at the design
+       code only.
+     - medium
+     - The catch ends on node 1's level; wake is the worst of codes 0, the design code and 7.
+     - The wake bench at every corner and three codes.
+   * - R33
+     - The CMFB comments did not match the operating point, and the nodes sat 63 mV under the reference.
+     - low
+     - The diode and its dummy sized alike at half the tail, which puts the nodes 4.5 to 8 mV under the reference at
+       tt, and the comments rewritten to the operating point.
+     - ``make headroom``, and the comments in ``circuit/cmfb.spice`` and ``circuit/buffer.spice``; the bias
+       block's mirror comments stand as bias_comments in ``signoff/pending``.
+   * - R34
+     - The trim range was used up at the temperature ends, and the Monte Carlo's yield was taken at 27 C only.
+     - medium
+     - Half units with a step of 0.09 and the range centred on the spread that ``make design`` computes from the
+       characterisation at ss_1v71_85 and ff_1v89_m40; the Monte Carlo runs at each corner's temperature ends.
+     - ``make sweeps`` (``runs/cutoff_monte_carlo.csv``) and the datasheet's trim section.
+   * - R35
+     - The model Monte Carlo drew only the unit's Gm and MIM mismatch, and its sigma of f-3dB was half the
+       transistors'.
+     - medium
+     - Each unit's tau2 and output conductance drawn from the 20-sample unit run, and the bias mirrors added.
+     - ``tests/test_sweeps.py``, the model's sigma inside the chi-squared interval of the transistors'.
+   * - R36
+     - The sweep digests left out the extracted netlist and the characterisation tables, ``make model`` printed no
+       table on a miss, and the spread was copied by hand.
+     - medium
+     - ``make model`` and ``make sweeps`` depend on the extracted core, the digests cover it and the tables,
+       ``make model`` prints its table before the verdict, and ``make design`` computes the spread.
+     - ``tests/test_sweeps.py``; the crossings rerun stands as crossings_rerun in ``signoff/pending``.

@@ -9,23 +9,23 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import measure, poles
+from . import fit, measure, poles
 from .extraction import ExtractionError, wiring
 from .model import MULTIPLES, TOPOLOGY, Filter, Node, Trim, Unit
 
 CUTOFF = 100e6
 Q_TARGET = 1.0
 LEAST_REACHABLE_Q = 1.1
-TRIM_STEP = 0.08  # of the node's capacitance at the design code
+TRIM_STEP = 0.09  # of the node's capacitance at the design code
 DESIGN_CODE = 3
 SWITCH_POLE_RATIO = 50  # switch pole of each bit over the cutoff
 SWITCH_MARGIN = 1.25
 WIRE_CAPACITANCE = 20e-15  # per side of each integrating node, estimated from the floor plan
 GRID = 0.01  # um, capacitor sizes are rounded to this
-# Fixed-code cutoff of the two extreme corners over the typical one, as Gm over MIM area per unit of
-# make char at ss_1v71_m40 and 85 C and at ff_1v89_85 and -40 C. The trim range is centred on them.
-SPREAD_SLOW = 0.777
-SPREAD_FAST = 1.357
+SMALLEST_SIDE = 2.0  # um, the smallest MIM side that this design draws
+# the trim range is centred between these two characterisations, ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C
+SLOW_CORNER = "ss_1v71_85"
+FAST_CORNER = "ff_1v89_m40"
 LIMITS = (94e6, 106e6)
 CENTRE_TOLERANCE = 2e-3
 
@@ -37,7 +37,7 @@ class DesignError(Exception):
 def read_characterisation(path):
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"{path}: no characterisation; run make char CORNER=tt")
+        raise DesignError(f"{path}: no characterisation; run make char CORNER={path.stem}")
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
     if not rows or set(rows[0]) != {"name", "value", "unit"}:
@@ -167,7 +167,7 @@ def square_capacitor(capacitance, char):
     """Side in um of a square cap_mim_m3_1 of this capacitance."""
     area, perimeter = char["mim_area"], char["mim_perimeter"]
     side = (-4 * perimeter + math.sqrt(16 * perimeter**2 + 4 * area * capacitance)) / (2 * area)
-    if side < 2:
+    if side < SMALLEST_SIDE:
         raise DesignError(f"a {capacitance * 1e15:.1f} fF capacitor is below the smallest MIM that this design draws")
     return round(side / GRID) * GRID
 
@@ -189,18 +189,66 @@ def design(char, target=CUTOFF):
         own = circuit.nodes[node].capacitance - parasitics(char)[node][0]
         if own <= 0:
             raise DesignError(f"node {node}: the parasitics alone exceed the capacitance it needs")
-        sizes[f"c{node}"] = square_capacitor(own / 2, char)
-        sizes[f"trim{node}_unit"] = square_capacitor(2 * trim.unit_capacitance, char)
+        # Node 2 is mostly its drawn wiring and devices; when its pair needs a little under the smallest MIM, the
+        # smallest is drawn if the excess is under a quarter of a trim unit, which the trim takes up.
+        excess = 2 * mim(SMALLEST_SIDE, char) - own
+        if 0 < excess <= trim.unit_capacitance / 4:
+            print(f"node {node}: its pair needs {own / 2 * 1e15:.1f} fF a side, drawn as the smallest MIM, {excess * 1e15:.1f} fF over")
+            sizes[f"c{node}"] = SMALLEST_SIDE
+        else:
+            sizes[f"c{node}"] = square_capacitor(own / 2, char)
+        sizes[f"trim{node}_unit"] = square_capacitor(trim.unit_capacitance, char)
         sizes[f"trim{node}_switch_w"] = round(switch_width / GRID) * GRID
         # the netlist gets rounded sizes, so the model is rebuilt from them
         circuit.nodes[node].capacitance += 2 * mim(sizes[f"c{node}"], char) - own
-        circuit.nodes[node].trim.unit_capacitance = mim(sizes[f"trim{node}_unit"], char) / 2
+        circuit.nodes[node].trim.unit_capacitance = mim(sizes[f"trim{node}_unit"], char)
     report["totals"] = totals
     report["circuit"] = circuit
     return sizes, report
 
 
-def centred(char):
+def at_corner(char, sizes):
+    """The filter of these sizes on another corner's characterisation; its table carries the typical one's wiring."""
+    unit = Unit(char["gm"], char["gout"], char["cout"], char["cin"], char["tau2"])
+    nodes = {}
+    for node, (capacitance, conductance) in parasitics(char).items():
+        switch_width = sizes[f"trim{node}_switch_w"]
+        trim = Trim(mim(sizes[f"trim{node}_unit"], char), char["switch_ron_width"] / switch_width,
+                    char["trim_off_per_switch_width"] * switch_width)
+        nodes[node] = Node(capacitance + 2 * mim(sizes[f"c{node}"], char), conductance, trim)
+    return Filter(unit, nodes, dict(MULTIPLES), char["buffer_gain"], char["buffer_pole"])
+
+
+def parameters(sizes):
+    """The design's sizes as the parameters of design/filter.spice, which fit.fit reads."""
+    found = {f"units_{name}": count for name, count in MULTIPLES.items()}
+    for node in (1, 2, 3):
+        found[f"c{node}_w"] = found[f"c{node}_l"] = sizes[f"c{node}"]
+        found[f"trim{node}_unit_w"] = found[f"trim{node}_unit_l"] = sizes[f"trim{node}_unit"]
+        found[f"trim{node}_switch_w"] = sizes[f"trim{node}_switch_w"]
+    return found | {"trim_design_code": DESIGN_CODE, "wire_node": WIRE_CAPACITANCE}
+
+
+def corner_cutoffs(char, sizes, drawn=None, codes=range(8)):
+    """Cutoffs of the design's sizes on one corner's characterisation.
+
+    With the drawn core's capacitance (fit.drawn_core) they are the fit of the built filter, whose trim arrays carry
+    their drawn wiring and narrow the range; without it, the design's own model.
+    """
+    if drawn is None:
+        return predicted_cutoffs(at_corner(char, sizes), codes)
+    table = {name: value for name, value in char.items() if not name.startswith("wire_node")}
+    return fit.cutoffs(fit.fit(table, parameters(sizes), *drawn), codes)
+
+
+def corner_spread(sizes, char, slow, fast, drawn=None):
+    """The typical corner's cutoffs, and the slow extreme's at code 0 and the fast extreme's at code 7 over the typical ones."""
+    typical = corner_cutoffs(char, sizes, drawn)
+    return typical, {"slow": corner_cutoffs(slow, sizes, drawn, [0])[0] / typical[0],
+                     "fast": corner_cutoffs(fast, sizes, drawn, [7])[0] / typical[7]}
+
+
+def centred(char, slow, fast, drawn=None):
     """The design whose code 0 at the slow extreme and code 7 at the fast extreme sit equally far from the cutoff.
 
     Re-centring keeps every ratio of the design, so the target converges in a few rounds. Sizes are rounded to
@@ -209,9 +257,10 @@ def centred(char):
     target, rounds = CUTOFF, []
     for _ in range(8):
         sizes, report = design(char, target)
-        cutoffs = predicted_cutoffs(report["circuit"])
-        centre = math.sqrt(cutoffs[0] * SPREAD_SLOW * cutoffs[-1] * SPREAD_FAST)
-        report["cutoffs"] = cutoffs
+        report["cutoffs"] = predicted_cutoffs(report["circuit"])
+        typical, spread = corner_spread(sizes, char, slow, fast, drawn)
+        centre = math.sqrt(typical[0] * spread["slow"] * typical[-1] * spread["fast"])
+        report["range_cutoffs"], report["spread"] = typical, spread
         rounds.append((abs(math.log(centre / CUTOFF)), sizes, report))
         if rounds[-1][0] < 2e-4:
             break
@@ -222,21 +271,21 @@ def centred(char):
     return sizes, report
 
 
-def trim_margins(cutoffs):
+def trim_margins(cutoffs, spread):
     """The trim range and the corner spread, where the extreme corners land at the end codes, and the largest half-step."""
     steps = [cutoffs[code] / cutoffs[code + 1] for code in range(len(cutoffs) - 1)]
     return {
         "range": cutoffs[0] / cutoffs[-1],
-        "spread": SPREAD_FAST / SPREAD_SLOW,
-        "slow_end": cutoffs[0] * SPREAD_SLOW,
-        "fast_end": cutoffs[-1] * SPREAD_FAST,
+        "spread": spread["fast"] / spread["slow"],
+        "slow_end": cutoffs[0] * spread["slow"],
+        "fast_end": cutoffs[-1] * spread["fast"],
         "half_step": math.sqrt(max(steps)) - 1,
     }
 
 
-def predicted_cutoffs(circuit):
+def predicted_cutoffs(circuit, codes=range(8)):
     frequency = numpy.geomspace(1e6, 1e9, 1201)
-    return [measure.cutoff(frequency, circuit.response(frequency, code)) for code in range(8)]
+    return [measure.cutoff(frequency, circuit.response(frequency, code)) for code in codes]
 
 
 def write_parameters(path, sizes, source):
@@ -254,17 +303,25 @@ def write_parameters(path, sizes, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.design")
     parser.add_argument("characterisation", help="build/char/tt.csv")
+    parser.add_argument("--slow", help=f"the slow extreme's characterisation (default: {SLOW_CORNER}.csv beside the typical one)")
+    parser.add_argument("--fast", help=f"the fast extreme's characterisation (default: {FAST_CORNER}.csv beside the typical one)")
     parser.add_argument("--output", default="design/filter.spice")
     parser.add_argument("--extracted", help="build/layout/biquad_extracted.spice: the drawn core's wiring on nodes 1 and 2 replaces the estimate")
     args = parser.parse_args(argv)
+    slow_path = Path(args.slow or Path(args.characterisation).with_name(f"{SLOW_CORNER}.csv"))
+    fast_path = Path(args.fast or Path(args.characterisation).with_name(f"{FAST_CORNER}.csv"))
     try:
         char = read_characterisation(args.characterisation)
+        slow, fast = read_characterisation(slow_path), read_characterisation(fast_path)
+        drawn = None
         if args.extracted:
             for node, capacitance in wiring(args.extracted).items():
-                char[f"wire_node{node}"] = capacitance
+                for table in (char, slow, fast):
+                    table[f"wire_node{node}"] = capacitance
                 print(f"node {node} wiring {capacitance * 1e15:.1f} fF floating-equivalent, extracted from {args.extracted}")
-        sizes, report = centred(char)
-    except (DesignError, ExtractionError) as error:
+            drawn = fit.drawn_core(args.extracted)
+        sizes, report = centred(char, slow, fast, drawn)
+    except (DesignError, ExtractionError, fit.FitError) as error:
         print(f"make design: {error}", file=sys.stderr)
         return 1
     print(f"best reachable Q_0ni {report['best_q']:.3f} (at least {LEAST_REACHABLE_Q})")
@@ -289,9 +346,13 @@ def main(argv=None):
     if nearest != DESIGN_CODE:
         print(f"make design: code {nearest}, not the design code {DESIGN_CODE}, sits nearest the cutoff", file=sys.stderr)
         return 1
-    margins = trim_margins(cutoffs)
-    print(f"corner spread assumed {margins['spread']:.3f} (slow {SPREAD_SLOW}, fast {SPREAD_FAST}), trim range {margins['range']:.3f}, "
-          f"largest half-step {100 * margins['half_step']:.1f} %")
+    spread = report["spread"]
+    margins = trim_margins(report["range_cutoffs"], spread)
+    range_model = "the fit of the drawn core" if args.extracted else "the design's own model"
+    print(f"range on {range_model}, f-3dB by code (MHz): " + " ".join(f"{code}:{value / 1e6:.1f}" for code, value in enumerate(report["range_cutoffs"])))
+    print(f"fixed-code cutoff over the typical one: {spread['slow']:.3f} at code 0 from {slow_path}, "
+          f"{spread['fast']:.3f} at code 7 from {fast_path}")
+    print(f"corner spread {margins['spread']:.3f}, trim range {margins['range']:.3f}, largest half-step {100 * margins['half_step']:.1f} %")
     print(f"slow extreme at code 0 {margins['slow_end'] / 1e6:.1f} MHz, fast extreme at code 7 {margins['fast_end'] / 1e6:.1f} MHz, "
           f"limits {LIMITS[0] / 1e6:.0f} to {LIMITS[1] / 1e6:.0f} MHz")
     frequency = numpy.geomspace(1e6, 1e9, 1201)

@@ -152,11 +152,100 @@ def bottom_plates(elements, array, bits=3):
     return tuple(sides)
 
 
+DEGENERATION = "sky130_fd_pr__res_high_po_1p41"
+UNIT_SOURCE = re.compile(r"^(xgm\w+?)_s[pn]$")
+
+
+def degeneration_ends(path):
+    """The two nets of every degeneration resistor in the netlist: each unit's sp and sn."""
+    ends = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[0][0] in "xX" and words[4] == DEGENERATION:
+            ends.append(tuple(sorted(words[1:3], key=lambda net: not net.endswith("_sp"))))
+    if not ends:
+        raise ExtractionError(f"{path}: no degeneration resistor ({DEGENERATION}) to find the units' source nodes by")
+    return ends
+
+
+def source_nodes(elements, ends):
+    """Each unit's extracted capacitance on its two source nodes, named by the unit where the netlist names it:
+    {unit: (sp, sn)} in farads."""
+    totals = {}
+    for a, b, farads in elements:
+        if a != b:
+            for net in (a, b):
+                totals[net] = totals.get(net, 0.0) + farads
+    nodes = {}
+    for first, second in ends:
+        found = UNIT_SOURCE.match(first)
+        nodes[found[1] if found else f"{first} {second}"] = (totals.get(first, 0.0), totals.get(second, 0.0))
+    return dict(sorted(nodes.items()))
+
+
+def source_reference(nodes):
+    """The median of every unit's sp and sn, which the paired units set, since they are most of the units."""
+    values = sorted(value for sides in nodes.values() for value in sides)
+    middle = len(values) // 2
+    return values[middle] if len(values) % 2 else (values[middle - 1] + values[middle]) / 2
+
+
+MIM_DEVICE = re.compile(r'^device\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+.*?"[^"]*"\s+"([^"]+)"\s+.*?"([^"]+)"')
+CENTROID_LEAST = 0.01e-6
+
+
+def mim_positions(path):
+    """(x, y, top net, bottom net) in metres of every MIM in a Magic .ext file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractionError(f"{path}: no such file")
+    unit = None
+    found = []
+    for line in path.read_text().splitlines():
+        if line.startswith("scale "):
+            words = line.split()
+            if len(words) != 4:
+                raise ExtractionError(f"{path}: a scale line without three figures: {line}")
+            # the last figure is the length unit in tens of femtometres, 500000 for the 5 nm grid of the kit
+            unit = float(words[3]) * 1e-14
+        elif line.startswith("device") and "sky130_fd_pr__cap_mim_m3_1" in line:
+            device = MIM_DEVICE.match(line)
+            if not device or unit is None:
+                raise ExtractionError(f"{path}: a MIM without its position and nets: {line}")
+            found.append((int(device[1]) * unit, int(device[2]) * unit, device[3], device[4]))
+    if not found:
+        raise ExtractionError(f"{path}: no MIM device")
+    return found
+
+
+def trim_centroids(devices):
+    """Each bit's distance between the centroids of its two sides, from the MIMs' bottom plates.
+
+    A bit's side is the set of half units on one bottom-plate net; bit k has 2**(k + 1) on each side.
+    """
+    sides = {}
+    for x, y, top, bottom in devices:
+        sides.setdefault(bottom, []).append((x, y))
+    bits = {}
+    for points in sides.values():
+        bits.setdefault(len(points), []).append(points)
+    distances = {}
+    for count, pair in sorted(bits.items()):
+        bit = count.bit_length() - 2
+        if count != 2 ** (bit + 1) or len(pair) != 2:
+            raise ExtractionError(f"{len(pair)} bottom-plate nets of {count} capacitors each; a bit has two of 2, 4 or 8")
+        (x1, y1), (x2, y2) = [(sum(p[0] for p in side) / count, sum(p[1] for p in side) / count) for side in pair]
+        distances[bit] = ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+    return distances
+
+
 def main(argv=None):
     import argparse
     import sys
     parser = argparse.ArgumentParser(prog="python3 -m fleet_biquad.extraction")
     parser.add_argument("netlist", help="build/extracted/biquad.spice")
+    parser.add_argument("--positions", nargs="*", default=[], metavar="ARRAY=EXT",
+                        help="a trim array and Magic's extraction of it alone, for example xtrim1=build/layout/positions/flat_trim1.ext")
     args = parser.parse_args(argv)
     try:
         elements = capacitors(args.netlist)
@@ -190,10 +279,32 @@ def main(argv=None):
         mark = " (apart)" if disagrees(one, two) else ""
         print(f"{array} bottom plates to vss at codes 0 and 7: a side {one * 1e15:.2f} fF, b side {two * 1e15:.2f} fF{mark}")
         failed += disagrees(one, two)
+    try:
+        units = source_nodes(elements, degeneration_ends(args.netlist))
+        centroids = {}
+        for item in args.positions:
+            array, _, path = item.partition("=")
+            centroids[array] = trim_centroids(mim_positions(path))
+    except ExtractionError as error:
+        print(f"extraction: {error}", file=sys.stderr)
+        return 1
+    reference = source_reference(units)
+    print(f"| unit source nodes | sp (fF) | sn (fF) |   against the units' median of {reference * 1e15:.2f} fF")
+    print("|---|---|---|")
+    for unit, (sp, sn) in units.items():
+        marks = [" (apart)" if disagrees(side, reference) else "" for side in (sp, sn)]
+        print(f"| {unit} | {sp * 1e15:.2f}{marks[0]} | {sn * 1e15:.2f}{marks[1]} |")
+        failed += disagrees(sp, reference) + disagrees(sn, reference)
+    for array, distances in centroids.items():
+        for bit, distance in sorted(distances.items()):
+            mark = " (apart)" if distance > CENTROID_LEAST else ""
+            print(f"{array} bit {bit}: centroids of its two sides {distance * 1e6:.3f} um apart{mark}")
+            failed += distance > CENTROID_LEAST
     print(f"node 2 wiring {nodes[2] * 1e15:.1f} fF against a target below {NODE2_TARGET * 1e15:.0f} fF")
     if failed:
-        print(f"extraction: {failed} capacitances differ side to side by more than {SIDE_SHARE:.0%} or "
-              f"{SIDE_LEAST * 1e15:.0f} fF", file=sys.stderr)
+        print(f"extraction: {failed} items apart: capacitances beyond {SIDE_SHARE:.0%} or {SIDE_LEAST * 1e15:.0f} fF "
+              f"of their other side or of the units' median, or trim centroids beyond {CENTROID_LEAST * 1e6:.2f} um",
+              file=sys.stderr)
         return 1
     return 0
 

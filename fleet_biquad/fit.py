@@ -10,7 +10,7 @@ from . import extraction, measure
 from .model import NODES, TOPOLOGY, Filter, Node, Trim, Unit
 
 ROOT = Path(__file__).resolve().parents[1]
-TRIM_UNITS = 7  # unit capacitors a side in the 1:2:4 array
+TRIM_UNITS = 14  # half-unit capacitors a side in the 1:2:4 array, two on bit 0
 SIZES = ["units_gm01", "units_gm11", "units_gm21", "units_gm12", "units_gm22", "units_gm03", "units_gm33", "wire_node"]
 SIZES += [f"{name}{node}_{part}" for node in NODES for name, part in (("c", "w"), ("c", "l"), ("trim", "unit_w"), ("trim", "unit_l"), ("trim", "switch_w"))]
 FREQUENCY = numpy.geomspace(1e6, 1e9, 3001)
@@ -122,12 +122,12 @@ def fit(char, sizes, wire, trim_across, switch_side):
             wiring += sizes["wire_node"] / 2
             units += char["buffer_cin"] / 2
         switch = sizes[f"trim{node}_switch_w"]
-        side = mim(char, sizes[f"trim{node}_unit_w"], sizes[f"trim{node}_unit_l"]) + trim_across.get(node, 0.0)
+        side = 2 * (mim(char, sizes[f"trim{node}_unit_w"], sizes[f"trim{node}_unit_l"]) + trim_across.get(node, 0.0))
         off_bits = []
         for bit, ground in enumerate(switch_side.get(node, (0.0, 0.0, 0.0))):
             capacitor = 2**bit * side
             wiring_share = capacitor * ground / (capacitor + ground) / 2
-            off_bits.append(char["trim_off_per_switch_width"] * switch * 2**bit / TRIM_UNITS + wiring_share)
+            off_bits.append(char["trim_off_per_switch_width"] * switch * 2 ** (bit + 1) / TRIM_UNITS + wiring_share)
         trim = Trim(side / 2, char["switch_ron_width"] / switch, 0.0, tuple(off_bits))
         nodes[node] = Node(own + units + wiring, outputs[node] * char["gout"] + char["cmfb_gsense"], trim)
     return Filter(unit, nodes, multiples, char["buffer_gain"], char["buffer_pole"])

@@ -13,7 +13,13 @@ from pathlib import Path
 from .characterise import CharacterisationError, sign_off_paths, simulate
 
 DECK = "benches/headroom.sp"
-INPUT_COMMON_MODES = ("1.0", "1.1", "1.2")
+# label: (input common mode, differential input) in volts
+# The swing cases hold the input at the peaks of the rated 300 mVppd output, where the DC gain near 0 dB puts them, and
+# every internal node at the DC swing that this implies; at 20 MHz the internal swings are within a few % of it.
+SWING = 0.15
+CASES = {"1.0": (1.0, 0.0), "1.1": (1.1, 0.0), "1.2": (1.2, 0.0),
+         "1.0+": (1.0, SWING), "1.0-": (1.0, -SWING), "1.2+": (1.2, SWING), "1.2-": (1.2, -SWING)}
+QUIESCENT = ("1.0", "1.1", "1.2")
 QUANTITIES = ("vds", "vdsat", "vgs", "vth")
 SATURATION_FLOOR = 0.05
 OVERDRIVE_FLOOR = 0.2
@@ -25,19 +31,21 @@ CELLS = (("xfirst", "first_order"), ("xbias", "bias"), ("xbuffer", "buffer"), ("
 # devices that are switches or logic, by cell; the rest are meant to be saturated
 SWITCHES = {
     "bias": (
-        "xenn", "xenp", "xpdn", "xpdp", "xiswitch", "xcasswitch", "xnorp1", "xnorp2", "xnorp3", "xnorn1", "xnorn2",
+        "xenn", "xenp", "xrunp", "xrunn", "xrunfast", "xrunstop", "xparkp", "xparkn", "xparktails", "xpdn", "xpdp", "xiswitch", "xcasswitch", "xnorp1", "xnorp2", "xnorp3", "xnorn1", "xnorn2",
         "xnorn3", "xboost", "xtimerp", "xexpp", "xexpn", "xdivswitch", "xholdp", "xreleasep", "xreleasen", "xreadyp1", "xreadyp2", "xreadyn1",
-        "xreadyn2", "xreadyip", "xreadyin", "xnandp1", "xnandp2", "xnandn1", "xnandn2", "xclampn", "xclampb", "xclampc",
+        "xreadyn2", "xreadyip", "xreadyin", "xnandp1", "xnandp2", "xnandn1", "xnandn2", "xtailenable", "xpdinvp", "xpdinvn", "xparkedp", "xparkedn", "xclampn", "xclampb", "xclampc",
         "xclampcm", "xclampdet", "xclampp", "xclampm", "xclampcas",
     ),
     "trim": (
-        "xinv0a", "xinv0b", "xinv0c", "xinv0d", "xinv1a", "xinv1b", "xinv1c", "xinv1d", "xinv2a", "xinv2b", "xinv2c",
-        "xinv2d", "xs0", "xs1a", "xs1b", "xs2a", "xs2b", "xs2c", "xs2d", "xd0a", "xd0b", "xd1a", "xd1b", "xd2a", "xd2b",
+        "xnor0a", "xnor0b", "xnor0c", "xnor0d", "xnor1a", "xnor1b", "xnor1c", "xnor1d", "xnor2a", "xnor2b", "xnor2c",
+        "xnor2d", "xinv0a", "xinv0b", "xinv1a", "xinv1b", "xinv2a", "xinv2b", "xs0", "xs1a", "xs1b", "xs2a", "xs2b", "xs2c", "xs2d", "xd0a", "xd0b", "xd1a", "xd1b", "xd2a", "xd2b",
     ),
-    "cmfb": ("xmclampp", "xmclampn", "xmpark"),
+    "cmfb": ("xmclampp", "xmclampn", "xmholdp", "xmholdn", "xmpdinvp", "xmpdinvn", "xmholdset", "xmholdsense", "xmholdlatch", "xmholdinvp", "xmholdinvn", "xmholdreset", "xmpark"),
+    "ota": ("xhold1", "xhold2"),
     "buffer": ("xhold",),
     "first_order": (
-        "xcatchswitch", "xwindowp", "xlowset", "xlown1", "xlown2", "xorp1", "xorp2", "xorn1", "xorn2", "xpd3p", "xpd3n",
+        "xcatchswitch", "xcatchset", "xcatchend1", "xcatchend2", "xlowset", "xlown1", "xlown2", "xorp1", "xorp2", "xorn1",
+        "xorn2", "xpd3p", "xpd3n",
     ),
 }
 
@@ -46,11 +54,11 @@ TRIODE = {
     ("bias", "xdetect"): "the boost's detector, a replica load pulled into triode once vbp conducts",
     ("bias", "xtimern"): "the boost timer's sink, which has discharged the timer once the boost expired",
     ("bias", "xtailsense"): "the load release's detector, which holds its node low once vbn is up",
-    ("first_order", "xwindown"): "the start-up window's sink, which has discharged the window",
-    ("first_order", "xcatchtail"): "the start-up catch's tail, off behind its switch once the window has closed",
-    ("first_order", "xcatchp"): "the start-up catch, which carries no current once the window has closed",
-    ("first_order", "xcatchn"): "the start-up catch, which carries no current once the window has closed",
-    ("first_order", "xcatchref"): "the start-up catch, which carries no current once the window has closed",
+    ("first_order", "xcatchload"): "the catch's end detector load, pulled into triode once node 1 is up",
+    ("first_order", "xcatchtail"): "the start-up catch's tail, off behind its switch once node 1 is up",
+    ("first_order", "xcatchp"): "the start-up catch, which carries no current once node 1 is up",
+    ("first_order", "xcatchn"): "the start-up catch, which carries no current once node 1 is up",
+    ("first_order", "xcatchref"): "the start-up catch, which carries no current once node 1 is up",
 }
 
 DEVICE = re.compile(r"@(m\.xdut\.[^\[\s]*\.msky130_fd_pr__[np]fet\w*)\[id\]")
@@ -85,11 +93,12 @@ def role(name):
     return cell, instance, "saturated"
 
 
-def probe_control(names, common_modes=INPUT_COMMON_MODES):
-    """The control section: an operating point at each input common mode, each device's quantities to a file."""
+def probe_control(names, labels=tuple(CASES)):
+    """The control section: an operating point at each input case, each device's quantities to a file."""
     lines = [".control", "set num_threads=1", "alterparam code=7"]
-    for common_mode in common_modes:
-        lines += [f"alterparam input_cm={common_mode}", "reset", "op"]
+    for common_mode in labels:
+        level, difference = CASES[common_mode]
+        lines += [f"alterparam input_cm={level}", f"alterparam input_difference={difference}", "reset", "op"]
         for name in names:
             vectors = " ".join(f"@{name}[{quantity}]" for quantity in QUANTITIES)
             lines.append(f"print {vectors} >> devices_{common_mode}.txt")
@@ -132,7 +141,7 @@ def assess(name, quantities, vdd):
     return kind, margin, margin < SATURATION_FLOOR, ""
 
 
-def headroom(folder, vdd, common_modes=INPUT_COMMON_MODES):
+def headroom(folder, vdd, common_modes=tuple(CASES)):
     """Rows of (device, kind, {common mode: (figure, flagged, note)}) from the run folder's device files."""
     rows = {}
     for common_mode in common_modes:
@@ -165,7 +174,7 @@ def short(name):
     return name.removeprefix("m.xdut.").rsplit(".", 1)[0]
 
 
-def format_report(rows, common_modes=INPUT_COMMON_MODES):
+def format_report(rows, common_modes=tuple(CASES)):
     width = max(len(short(name)) for name in rows)
     head = " ".join(f"{common_mode + ' V':>9}" for common_mode in common_modes)
     lines = []
@@ -193,7 +202,7 @@ def run():
     """The command bench: list the devices, take their operating points, print the least figures."""
     header, netlist, folder = sign_off_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for common_mode in INPUT_COMMON_MODES:
+    for common_mode in CASES:
         (folder / f"devices_{common_mode}.txt").unlink(missing_ok=True)
     listing = "\n".join([".control", "set num_threads=1", "op", "display > vectors.txt", ".endc", ".end"])
     simulate(DECK, header, netlist, folder, timeout=900, control=listing, name="devices")

@@ -13,11 +13,10 @@ LIMIT_PCT = 5.0
 STEP = 0.1
 # the output's common mode is 0.40 to 0.55 V over the corners (wake bench), and the p-well sits on it
 OUTPUT_COMMON_MODE = 0.45
-# name, expression element, kit diode, anode and cathode in the buffer, drawn area (um2) and perimeter (um)
-JUNCTIONS = (
-    ("well", "cwell", "sky130_fd_pr__model__parasitic__diode_pw2dn", 153, 52),
-    ("dnwell", "cdnwell", "sky130_fd_pr__model__parasitic__diode_ps2dn", 240, 64),
-)
+# name, expression element, kit diode, drawn area (um2) and perimeter (um)
+JUNCTIONS = (("well", "cwell", "sky130_fd_pr__model__parasitic__diode_pw2dn", 74.77, 44.2),)
+# the linear part of the well junction that Magic's extraction of the drawn pair carries, which the expression leaves out
+DRAWN_LINEAR = "8.97f"
 FIGURE = re.compile(r"^junction (\w+) at ([0-9.]+) V: kit ([-+0-9.eE]+) expression ([-+0-9.eE]+)$", re.M)
 
 
@@ -26,15 +25,15 @@ class JunctionError(Exception):
 
 
 def buffer_block(text):
-    """The buffer's subcircuit out of a netlist."""
-    found = re.search(r"^\.subckt buffer\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
+    """The follower well's subcircuit out of a netlist."""
+    found = re.search(r"^\.subckt buffer_well\b.*?^\.ends\b.*?$", text, re.M | re.S | re.I)
     if not found:
-        raise JunctionError("the netlist has no buffer subcircuit")
+        raise JunctionError("the netlist has no buffer_well subcircuit")
     return found[0]
 
 
 def expression_lines(text):
-    """The buffer's junction parameters, functions and charge elements, as the netlist has them."""
+    """The well's junction functions and charge element, as the netlist has them."""
     lines, keep = [], False
     for line in buffer_block(text).splitlines():
         word = line.split()[0].lower() if line.split() else ""
@@ -42,27 +41,24 @@ def expression_lines(text):
             if keep:
                 lines.append(line)
             continue
-        keep = word == ".func" or word in {"cwell", "cdnwell"}
+        keep = word == ".func" or word == "cwell"
         if keep:
             lines.append(line)
     elements = {line.split()[0].lower() for line in lines}
-    if missing := {"cwell", "cdnwell", ".func"} - elements:
-        raise JunctionError(f"the buffer has no {', '.join(sorted(missing))}")
+    if missing := {"cwell", ".func"} - elements:
+        raise JunctionError(f"the buffer_well has no {', '.join(sorted(missing))}")
     return lines
 
 
 def deck(lines, vdd, header):
-    """One deck: each expression and its kit diode, reverse biased from 0 to vdd in steps, each driven alone."""
+    """One deck: the expression with the drawn linear part beside the kit diode, reverse biased from 0 to vdd in steps."""
     points = [round(STEP * index, 6) for index in range(int(round(vdd / STEP)) + 1)]
     if points[-1] < vdd:
         points.append(vdd)
     body = [f"junctions at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", f".include {header}",
-            ".subckt expressions out vdd vss", *lines, ".ends expressions", ".param reverse=0"]
-    # the expression's anode and cathode are the buffer's out and vdd (well) or vss and vdd (deep n-well)
-    body += ["vexpression_well anode_well 0 dc {-reverse} ac 1", "vexpression_dnwell anode_dnwell 0 dc {-reverse} ac 1",
-             "xexpression_well anode_well 0 floating_well expressions",
-             "xexpression_dnwell floating_dnwell 0 anode_dnwell expressions",
-             "rfloating_well floating_well 0 1g", "rfloating_dnwell floating_dnwell 0 1g"]
+            ".subckt expressions out vdd", *lines, f"cdrawn out vdd {DRAWN_LINEAR}", ".ends expressions", ".param reverse=0"]
+    # the expression's anode and cathode are the follower's output and vdd
+    body += ["vexpression_well anode_well 0 dc {-reverse} ac 1", "xexpression_well anode_well 0 expressions"]
     for name, _, diode, area, perimeter in JUNCTIONS:
         body += [f"vkit_{name} kit_{name} 0 dc {{-reverse}} ac 1",
                  f"xkit_{name} kit_{name} 0 {diode} area={area} perim={perimeter}"]
@@ -96,10 +92,10 @@ def error_pct(kit, expression):
 
 
 def figures(found, output_bias):
-    """Errors at 0 V, at the output's bias (well) or vdd (deep n-well), and the largest over the sweep."""
+    """Errors at 0 V, at the output's bias and the largest over the sweep."""
     result = {}
     for name, points in found.items():
-        bias = output_bias if name == "well" else points[-1][0]
+        bias = output_bias
         at_bias = min(points, key=lambda point: abs(point[0] - bias))
         result[f"{name}_kit_zero_ff"] = 1e15 * points[0][1]
         result[f"{name}_error_zero_pct"] = error_pct(*points[0][1:])

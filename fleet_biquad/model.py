@@ -72,12 +72,16 @@ class Filter:
     buffer_gain: float
     buffer_pole: float  # Hz
     spread: dict = dataclasses.field(default_factory=dict)  # each transconductor's Gm over its multiple of the unit's
+    tau2_spread: dict = dataclasses.field(default_factory=dict)  # each transconductor's tau2 over the unit's
 
     def gm(self, name):
         return self.spread.get(name, 1.0) * self.multiples[name] * self.unit.gm
 
+    def tau2(self, name):
+        return self.tau2_spread.get(name, 1.0) * self.unit.tau2
+
     def transconductance(self, name, s):
-        return self.gm(name) * (1 - s * self.unit.tau2)
+        return self.gm(name) * (1 - s * self.tau2(name))
 
     def response(self, frequency, code):
         """Differential output over differential input at the pins, for each frequency."""
@@ -103,7 +107,7 @@ class Filter:
         return admittance.imag / omega, admittance.real
 
     def biquad_poles(self, code, omega):
-        """(omega_0ni, Q_0ni) of the normal biquad on nodes 1 and 2, each node's loss in its tau1."""
+        """(omega_0ni, Q_0ni) of the normal biquad on nodes 1 and 2, each node's loss in its tau1, at the unit's tau2."""
         (c1, loss1), (c2, loss2) = self.node(1, code, omega), self.node(2, code, omega)
         omega_0, q_0, eta = poles.normal_biquad(self.gm("gm11"), self.gm("gm12"), self.gm("gm21"), self.gm("gm22"), c1, c2)
         arguments = (omega_0, q_0, eta, c1 / loss1, c2 / loss2, self.unit.tau2, self.unit.tau2)

@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from fleet_biquad.datasheet import DatasheetError, margin, rows, table, values
+from fleet_biquad.datasheet import DatasheetError, drift, drift_table, margin, rows, table, trim_codes, values
 
 ROOT = Path(__file__).resolve().parents[1]
 ROOT_CONFIGURATION = "signoff/filter.toml"
@@ -41,3 +42,40 @@ def test_margin_is_the_distance_to_the_nearer_limit():
     assert margin({"min": 94, "max": 106}, 97.0) == 3.0
     assert margin({"max": -35}, -43.7) == pytest.approx(8.7)
     assert margin({}, 1.0) is None
+
+
+def write_trim_codes(path, cold, typical, hot, codes=8):
+    """A trim code record whose cutoffs fall by the same ratio from each code to the next."""
+    lines = ["# command: made up for the test", "corner,temp_c," + ",".join(f"f3db_code{code}_mhz" for code in range(codes)) + ",best_code,f3db_trimmed_mhz"]
+    for corner in ("tt", "ss_1v71_m40", "ff_1v89_85"):
+        for temperature, start in ((-40, cold), (27, typical), (85, hot)):
+            cutoffs = [start / 1.08**code for code in range(codes)]
+            lines.append(f"{corner},{temperature}," + ",".join(f"{value:.6f}" for value in cutoffs) + ",3,100")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_drift_at_a_fixed_code(tmp_path):
+    write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
+    per_degree, percent, span = drift(trim_codes(tmp_path / "trim.csv"), "tt", 3)
+    assert per_degree == pytest.approx((115.0 - 140.0) / 1.08**3 / 125)
+    assert percent == pytest.approx(100 * per_degree / (125.0 / 1.08**3))
+    assert span == pytest.approx(math.log(1.08) / (math.log(140.0 / 115.0) / 125))
+
+
+def test_the_last_code_takes_the_step_below_it(tmp_path):
+    write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
+    assert drift(trim_codes(tmp_path / "trim.csv"), "tt", 7)[2] == pytest.approx(drift(trim_codes(tmp_path / "trim.csv"), "tt", 6)[2])
+
+
+def test_a_missing_temperature_is_an_error(tmp_path):
+    write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
+    text = "\n".join(line for line in (tmp_path / "trim.csv").read_text().splitlines() if not line.startswith("ff_1v89_85,85"))
+    (tmp_path / "trim.csv").write_text(text + "\n")
+    with pytest.raises(DatasheetError, match="ff_1v89_85"):
+        drift(trim_codes(tmp_path / "trim.csv"), "ff_1v89_85", 3)
+
+
+def test_the_drift_table_has_a_line_for_each_corner(tmp_path):
+    write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
+    text = drift_table(tmp_path / "trim.csv", 3)
+    assert all(f"* - {corner}" in text for corner in ("tt", "ss_1v71_m40", "ff_1v89_85"))

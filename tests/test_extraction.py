@@ -83,15 +83,72 @@ def test_bottom_plates_of_each_side():
     assert extraction.bottom_plates(elements, "xtrim1", bits=1) == pytest.approx((12e-15, 14e-15))
 
 
-def test_a_netlist_whose_sides_disagree_fails(capsys):
-    assert extraction.main([str(CASES / "extracted_pairs.spice")]) == 1
-    assert "differ side to side" in capsys.readouterr().err
+UNIT = "X90 xgm11_1_sp xgm11_1_sn vss sky130_fd_pr__res_high_po_1p41 l=3.26\nC90 xgm11_1_sp vss 10f\nC91 xgm11_1_sn vss 10f\n.ends"
+
+
+def test_a_netlist_whose_sides_disagree_fails(tmp_path, capsys):
+    path = tmp_path / "pairs.spice"
+    path.write_text((CASES / "extracted_pairs.spice").read_text().replace(".ends", UNIT))
+    assert extraction.main([str(path)]) == 1
+    assert "items apart" in capsys.readouterr().err
 
 
 def test_a_netlist_whose_sides_agree_passes(tmp_path, capsys):
     path = tmp_path / "even.spice"
     path.write_text(".subckt core n1p n1n n2p n2n vss\nC0 n1p vss 50f\nC1 n1n vss 50.5f\nC2 n2p vss 20f\nC3 n2n vss 20f\n"
-                    "C4 n1p n1n 5f\nC5 n2p n2n 1f\n.ends\n")
+                    "C4 n1p n1n 5f\nC5 n2p n2n 1f\n" + UNIT + "\n")
     assert extraction.main([str(path)]) == 0
     printed = capsys.readouterr().out
     assert "node 2 wiring 11.0 fF" in printed and "n1n/n1p: worst to vss" in printed
+
+
+def test_source_nodes_of_known_units():
+    path = CASES / "extracted_units.spice"
+    nodes = extraction.source_nodes(extraction.capacitors(path), extraction.degeneration_ends(path))
+    assert nodes["xgm11_1"] == pytest.approx((22e-15, 21.5e-15))
+    # a unit that Magic leaves unnamed is shown by its two nets
+    assert nodes["net_1_2_3 net_4_5_6"] == pytest.approx((22.2e-15, 21.8e-15))
+    assert extraction.source_reference(nodes) == pytest.approx(21.9e-15)
+
+
+def test_a_unit_whose_source_node_stands_apart_fails(tmp_path, capsys):
+    path = tmp_path / "apart.spice"
+    path.write_text((CASES / "extracted_units.spice").read_text().replace("C3 net_1_2_3 vss 20.2f", "C3 net_1_2_3 vss 24f"))
+    assert extraction.main([str(path)]) == 1
+    assert "(apart)" in capsys.readouterr().out
+
+
+def test_a_netlist_without_degeneration_fails(tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt core n1p n1n\nX0 n1p n1n vss sky130_fd_pr__res_high_po_0p35 l=3\nC0 n1p n1n 1f\n.ends\n")
+    with pytest.raises(ExtractionError, match="degeneration"):
+        extraction.degeneration_ends(path)
+
+
+def test_trim_centroids_of_known_positions():
+    distances = extraction.trim_centroids(extraction.mim_positions(CASES / "trim_positions.ext"))
+    assert distances == pytest.approx({0: 0.0, 1: 0.0})
+
+
+def test_a_bit_whose_sides_stand_apart(tmp_path):
+    # one of bit 0's a side moves 2000 units of 5 nm, which takes that side's centroid 5 um away
+    path = tmp_path / "apart.ext"
+    path.write_text((CASES / "trim_positions.ext").read_text().replace(
+        'mim_m3_1 -1000 0 -999 1', 'mim_m3_1 1000 0 1001 1'))
+    distances = extraction.trim_centroids(extraction.mim_positions(path))
+    assert distances[0] == pytest.approx(5e-6) and distances[1] == 0.0
+
+
+def test_positions_without_a_scale_fail(tmp_path):
+    path = tmp_path / "garbled.ext"
+    path.write_text("\n".join(line for line in (CASES / "trim_positions.ext").read_text().splitlines()
+                              if not line.startswith("scale")) + "\n")
+    with pytest.raises(ExtractionError, match="position"):
+        extraction.mim_positions(path)
+
+
+def test_sides_that_do_not_pair_fail(tmp_path):
+    path = tmp_path / "unpaired.ext"
+    path.write_text((CASES / "trim_positions.ext").read_text().replace('"b0" 0 3402744', '"b9" 0 3402744', 1))
+    with pytest.raises(ExtractionError, match="bottom-plate nets"):
+        extraction.trim_centroids(extraction.mim_positions(path))

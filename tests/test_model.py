@@ -189,3 +189,11 @@ def test_a_cut_whole_filter_table_fails(tmp_path):
 def test_the_model_fault_still_applies():
     done = subprocess.run(["git", "apply", "--check", "tests/faults/model_core_wiring.patch"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_a_transconductor_keeps_its_own_tau2():
+    circuit = ideal_switches()
+    s = 2j * math.pi * 1e8
+    circuit.tau2_spread["gm12"] = 1.1
+    assert circuit.transconductance("gm12", s) == pytest.approx(2 * GM * (1 - s * 1.1 * TAU2))
+    assert circuit.transconductance("gm21", s) == pytest.approx(3 * GM * (1 - s * TAU2))

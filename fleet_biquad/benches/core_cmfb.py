@@ -8,11 +8,9 @@ vcmfbN becomes a port, so that benches/core_cmfb.sp can inject between the two a
 import sys
 from pathlib import Path
 
-from ..characterise import CharacterisationError, sign_off_paths
 from ..characterise import simulate as simulate_deck
-from ..measure import MeasureError
-from ..ngspice import OutputError
 from .cmfb import margins
+from .command import run_command
 
 DECK = "benches/core_cmfb.sp"
 NODES = (1, 2)
@@ -76,25 +74,19 @@ def simulate(folder, header, netlist):
     return moved
 
 
-def main():
-    try:
-        header, netlist, folder = sign_off_paths()
-    except KeyError as missing:
-        print(f"error: {missing} is not set; this bench runs as the sign-off tool's command bench", file=sys.stderr)
-        return 1
-    try:
-        moved = simulate(folder, header, netlist)
-        found = {f"node{node}_code{code}": margin for (node, code), margin in margins(folder, NODES).items()}
-    except (BenchError, CharacterisationError, OutputError, MeasureError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def bench(header, netlist, folder):
+    moved = simulate(folder, header, netlist)
+    found = {f"node{node}_code{code}": margin for (node, code), margin in margins(folder, NODES).items()}
     for node, count in moved.items():
         print(f"node {node}: {count} controlled load fingers opened from vcmfb{node}")
     for name, margin in found.items():
         print(f"{name}: {margin:.2f} deg")
     for margin in found.values():
         print(f"phase_margin_deg = {margin:.6g}")
-    return 0
+
+
+def main():
+    return run_command(bench, (BenchError,))
 
 
 if __name__ == "__main__":

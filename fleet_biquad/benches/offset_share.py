@@ -73,7 +73,7 @@ def block(name):
         return "cmfb"
     if re.fullmatch(r"xtrim\d", path[-2]):
         return "trim"
-    if path[1] in ("xbufferp", "xbuffern"):
+    if path[1] == "xbuffers":
         return "follower" if path[-1].startswith("xfollower") else "sink"
     if path[1] == "xbias":
         return "bias"

@@ -1,6 +1,6 @@
 # fleet-biquad
 
-fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 96.5 MHz at the design code 3.
+fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 97.4 MHz at the design code 3.
 
 ```
            +------------------------------- biquad ---------------------------------+  first_order
@@ -42,18 +42,19 @@ The three start-up rows and the psrr, cmrr and alias rows are the project's own,
 
 The model (`fleet_biquad/model.py`, fitted in `fleet_biquad/fit.py`) takes the unit's Gm, output conductance and second pole, the node and input capacitances, the trim switch resistance and the buffer's gain and pole from the characterisation at the same corner, and the node and trim wiring from the extracted core; it never reads the whole filter's response. `make model CORNER=X` prints its f-3dB and Butterworth deviation at every code against the transistors.
 
-The long jobs are recorded in `runs/` by `make sweeps` (14 min 44 s with `JOBS=8`, so CI does not run them), each with its command, corners and a digest of the files it simulated, which `tests/test_sweeps.py` checks against the tree:
+The long jobs are recorded in `runs/` by `make sweeps` (50 min 20 s with `JOBS=5`, so CI does not run them), each with its command, corners and a digest of the files it simulated, which `tests/test_sweeps.py` checks against the tree:
 
 | record | content | result |
 |---|---|---|
-| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 95.87 to 101.2 MHz |
-| `runs/cutoff_monte_carlo.csv` | model Monte Carlo, 2000 samples, seed 1, process and mismatch from the kit | 76.1% within 94 to 106 MHz untrimmed, 100% trimmed; mismatch sigma 0.79 to 1.16 MHz in the model against 1.43 MHz from 20 transistor samples at tt |
-| `runs/hd3_amplitude.csv` | HD3 from 50 to 600 mVppd at 20 MHz, each corner | -35 dBc at 0.478, 0.442 and 0.504 Vppd at tt, ss_1v71_m40 and ff_1v89_85 |
-| `runs/hd3_tone.csv` | HD3 from 5 to 40 MHz at 300 mVppd, each corner | -54.3 to -58.0 dBc at 5 MHz, -40.3 to -41.6 dBc at 40 MHz |
+| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 97.32 to 101.79 MHz; codes 0 and 7 are used at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C |
+| `runs/cutoff_monte_carlo.csv` | model Monte Carlo at tt, 2000 samples, seed 1, process and mismatch from the kit, each unit's Gm, output conductance and tau2 and the bias lines' shift from 20-sample runs | 76.05% within 94 to 106 MHz untrimmed, 100% trimmed; mismatch sigma 2.00 MHz in the model against 1.52 MHz from 20 transistor samples (95% interval 1.15 to 2.21 MHz) |
+| `runs/cutoff_temperature_ends.csv` | model Monte Carlo of mismatch at each locked corner's -40 and 85 C, 2000 samples a corner | 100% trimmed within 94 to 106 MHz at all six ends (94.47 to 105.54 MHz); no bias sample left its loads off |
+| `runs/hd3_amplitude.csv` | HD3 from 50 to 600 mVppd at 20 MHz, each corner | -35 dBc at 0.487, 0.448 and 0.515 Vppd at tt, ss_1v71_m40 and ff_1v89_85 |
+| `runs/hd3_tone.csv` | HD3 from 5 to 40 MHz at 300 mVppd, each corner | -54.8 to -59.1 dBc at 5 MHz, -40.4 to -42.0 dBc at 40 MHz |
 
-The model's mismatch sigma leaves out mismatch of the second pole, the output conductance and the bias, and 20 transistor samples carry about 16% uncertainty on theirs.
+The model's mismatch sigma lies inside the 95% chi-squared interval of the transistors', which `tests/test_sweeps.py` checks. Most of it comes from the bias lines (1.95 MHz of the 2.00 MHz).
 
-What is not met or not built stands in `signoff/pending`, which CI prints. Today that is node 2's wiring on the drawn core (106.6 fF against a required value below 50 fF).
+What is not met or not built stands in `signoff/pending`, which CI prints, each row with its best figure. Not met: node 2's wiring on the drawn core (174.8 fF against a required value below 50 fF), the buffer's sampled-value error (2.97 to 3.02 mV against 1 mV), active power against the 6.3 mW target (6.74 mW at tt), two start-up rows at ff_1v89_85 (node 3 at 0.593 V against 0.6 V, a forward bias of 0.1003 V against 0.1 V) and the CMFB pairs' headroom at ss_1v71_m40. Not built: the first-order cell's and the bias block's layout, the assembled macro with its LEF and configuration, the psrr and cmrr rows over mismatch, and the datasheet's macro items.
 
 ## Ports
 
@@ -72,9 +73,30 @@ The macro has no clocked logic. EN and TRIM are static levels buffered by transi
 
 ## Layout
 
-The biquad core (units, integrating capacitor pairs, trim arrays and CMFBs of nodes 1 and 2) is drawn in Magic from the kit's device generators by `layout/biquad.tcl`, `layout/kit.tcl` and `layout/tier.tcl`, with its device sizes read from the netlists and `design/filter.spice` at draw time. It stands in three tiers, 745.3 by 255.6 um, with C1 and C2 central and facing each other, node 2's units in the middle tier and the input units in the top one. Each tier's left half is placed and routed and then mirrored with every p and n net exchanged. Paired units have their input pair, tails and loads split A B B A with dummies at the row ends, and the trim arrays' p and n units are interleaved around their pair. `make layout` prints each pair's extracted capacitance to every other net on both sides and fails when the sides differ by more than 2% or 1 fF. Node 2 carries 106.6 fF of floating-equivalent wiring against the required value below 50 fF, and stands in `signoff/pending`. Sign-off finds no DRC error in Magic's rules or the kit's KLayout deck, and netgen matches the core to `circuit/biquad.spice`. The first-order cell, buffers and bias are not drawn yet; the plan leaves room for them beside the core.
+The biquad core (units, integrating capacitor pairs, trim arrays and CMFBs of nodes 1 and 2) is drawn in Magic from the kit's device generators. Each block is one script whose floor plan is a table of its left half, drawn once and then mirrored with every p and n net exchanged; tracks stand at fixed heights in a chosen order, and each pin runs straight to its track. There is no placer or router, and netgen's LVS is the only device check.
 
-Magic's extraction of the kit counts metal 4 over metal 3 across every MIM, although the top plate lies between the two metals: a lone 20.24 um MIM gets 36.7 fF between its own plates, 4.4% of its capacitance, which the MIM model already holds. `make extract` therefore draws each MIM size of the core alone, extracts it with `signoff extract`, and takes what that lone MIM gets between its plates off the capacitance between the two nets of every MIM of that size (`fleet_biquad/mim_overlap.py`). It removes 495.1 fF over 33 net pairs of the current core and changes nothing else, which `tests/test_mim_overlap.py` shows on a lone MIM with and without plain metal 4 over metal 3 beside it. Sign-off (`extracted = "$core_netlist"` on the core in both configurations), the design, the model and every bench read that netlist, `build/layout/biquad_extracted.spice`.
+| script | draws |
+|---|---|
+| `layout/draw.tcl` | the shared procedures: the mirror, kit cells, transistor pieces on their straps, the crossing of a pair at the axis |
+| `layout/unit.tcl` | the unit transconductor, sizes from `circuit/ota.spice` |
+| `layout/cmfb.tcl` | the CMFB, sizes from `circuit/cmfb.spice` |
+| `layout/trim.tcl` | a trim array, sizes from `circuit/trim.spice` and `design/filter.spice` |
+| `layout/biquad.tcl` | the core: the integrating capacitors, the rows, channels and links |
+| `layout/positions.tcl` | each trim array flattened and extracted alone, for its capacitors' positions |
+| `layout/buffer.tcl` | the pair of output buffers, drawn alone for `signoff/buffer.toml` |
+
+The core is 254.1 by 425.2 um (1.67 to 1). From the bottom, node 2's CMFB faces a channel shared with a row of Gm21 units (one lone, centred), which stands back to back with the row of Gm12 units and the centred Gm22; that row faces a channel shared with C2 and its trim array. Node 1's input units and the centred Gm11 face a channel shared with C1 and its trim array, and node 1's CMFB faces a channel of its own at the top. Node 1's tracks and links run in the node 2 channels only where the Gm12 inputs and Gm21 outputs need them, with supply and bias tracks between them and node 2's. Each pair crosses the axis once, in one channel.
+
+Every unit is the same cell, so a lone unit has the surroundings of a paired one. Each half of a unit holds two pieces of each device of the pair, tails and loads, A B B A from the axis outward, with a dummy at each row's end, and the degeneration resistor and lead capacitors stand on the axis. Each trim bit's half units stand in columns, p in the even rows and n in the odd ones, so the two sides of every bit, bit 0 included, share one centroid. The CMFB's sense pair and its diode and dummy are mirrored into each other; its hold latch is drawn once.
+
+| supply | width | current it carries |
+|---|---|---|
+| unit rails, metal 1 | 0.8 um | 0.53 mA at each end of the five-unit row (0.21 mA a unit), against 2.24 mA that 0.8 um carries; about 4 mV of drop |
+| vss and vdd links at the core's ends, metal 3 | 1.6 um | 1.2 mA a side of the core's 2.4 mA, against 10.9 mA that 1.6 um carries; the width keeps the drop over the core's height under 10 mV |
+
+`make layout` prints each node's floating-equivalent wiring, each differential pair's capacitance to every other net on both sides (failing beyond 2% or 1 fF), every unit's capacitance on its source nodes against the units' median (failing beyond 2% or 1 fF) and each trim bit's centroid distance, taken from Magic's extraction of the array alone (failing beyond 0.01 um). On this tree node 1 carries 389.4 fF and node 2 174.8 fF, against the required value below 50 fF for node 2 (a row of `signoff/pending`); the units' source nodes lie within 0.3% of their median and every trim bit's centroids coincide, and no pair item is apart. Sign-off of `signoff/biquad.toml` finds no DRC error in Magic's rules or the kit's KLayout deck, and netgen matches the core to `circuit/biquad.spice`.
+
+Magic's extraction of the kit counts metal 4 over metal 3 across every MIM, although the top plate lies between the two metals: a lone 20.24 um MIM gets 36.7 fF between its own plates, 4.4% of its capacitance, which the MIM model already holds. `make extract` therefore draws each MIM size of the core alone, extracts it with `signoff extract`, and takes what that lone MIM gets between its plates off the capacitance between the two nets of every MIM of that size (`fleet_biquad/mim_overlap.py`). It removes 548.8 fF over 35 net pairs of the current core and changes nothing else, which `tests/test_mim_overlap.py` shows on a lone MIM with and without plain metal 4 over metal 3 beside it. Sign-off (`extracted = "$core_netlist"` on the core in both configurations), the design, the model and every bench read that netlist, `build/layout/biquad_extracted.spice`.
 
 ![biquad core](doc/biquad_layout.png)
 
@@ -86,6 +108,7 @@ Magic's extraction of the kit counts metal 4 over metal 3 across every MIM, alth
 | degeneration_half_length | the unit's degeneration resistor at half its length, the core redrawn from it | spec:response_typical | 112.6 MHz at tt |
 | model_core_wiring | the model bench reads the core from its schematic and loses the drawn wiring | spec:model_agreement | 16.93% at ff_1v89_85 |
 | capacitor_pair | xc1b drawn as the mirror of xc1a with its plates led to the other tracks, so both top plates sit on n1p | lvs (`signoff/biquad.toml`) | 45 MIMs in the layout against 46 |
+| follower_well_tie | the followers' p-well taps left unconnected, so their bodies no longer sit on the outputs | lvs (`signoff/buffer.toml`) | 10 nets in the layout against 8, each follower body on a floating well |
 
 Each is a patch in `tests/faults/` that sign-off applies to a copy of the project.
 
@@ -109,7 +132,8 @@ make check
 |---|---|
 | `make char CORNER=NAME` | characterises the unit transconductor and the blocks around it at one locked corner into `build/char/NAME.csv` |
 | `make design` | reads `build/char/tt.csv` and writes `design/filter.spice` with the estimated wiring |
-| `make layout` | `make design`, then draws and extracts the core, reruns the design with the extracted wiring of nodes 1 and 2, and draws and extracts again; CI checks that it reproduces the committed `design/filter.spice` |
+| `make layout` | `make design` and `make buffer`, then draws and extracts the core, reruns the design with the extracted wiring of nodes 1 and 2, and draws and extracts again; CI checks that it reproduces the committed `design/filter.spice` |
+| `make buffer` | draws the pair of output buffers into `build/buffer/buffers.gds` for `signoff/buffer.toml` |
 | `make typical` | the main benches at tt, printing each row's figure |
 | `make crossings` | every bench but the offset run at the crossings beyond the locked corners (`benches/crossings.toml`), outside CI |
 | `make offset-share` | each block's share of the output offset at tt |
@@ -125,7 +149,7 @@ make check
 |---|---|
 | circuit/ | one subcircuit a file: ota, cmfb, bias, buffer, trim, biquad, first_order, filter |
 | design/filter.spice | the generated design: capacitor and trim sizes, unit multiples, design trim code |
-| layout/ | the Magic scripts of the biquad core (top placement, kit cells, tiers), the lone MIM script and the image script |
+| layout/ | the Magic scripts of the biquad core and its cells, of the buffer pair, the lone MIM script and the image script |
 | benches/ | ngspice decks: ac, hd3, noise, wake, standby, cmfb, core_cmfb, psrr, cmrr, offset, offset_share, headroom, the characterisation decks, and the crossings and headroom configurations |
 | fleet_biquad/ | pole equations, linear model and its fit, design, characterisation, extraction reader, MIM correction, layout plan, headroom report, well junction check, sweeps, plots, datasheet table, measurements and the benches' post steps |
 | runs/ | the records of `make sweeps` and their configuration |
