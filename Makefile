@@ -8,7 +8,7 @@ CORE := build/layout/biquad_extracted.spice
 # corners that only the design and the sweeps characterise: the locked ones at their other temperatures, and process alone
 SWEEP_CORNERS := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name = / { gsub(/"/, "", $$3); print $$3 }' runs/sweeps.toml)
 
-.PHONY: char design typical test check layout draw extract buffer packages layout-image crossings plots datasheet model sweeps headroom junctions
+.PHONY: char design typical test check layout draw extract buffer packages tables layout-image crossings plots datasheet model sweeps headroom junctions
 
 char:
 	@echo " $(CORNERS) $(SWEEP_CORNERS) " | grep -q " $(CORNER) " || { echo "make char: no corner '$(CORNER)'; the corners are: $(CORNERS) $(SWEEP_CORNERS)" >&2; exit 2; }
@@ -37,6 +37,9 @@ SPREAD_CORNERS := ss_1v71_85 ff_1v89_m40
 
 build/char/%.csv: $(CHAR_SOURCES)
 	$(MAKE) char CORNER=$*
+
+# every corner's characterisation, which the digests of the sweep records cover
+tables: $(CORNERS:%=build/char/%.csv) $(SWEEP_CORNERS:%=build/char/%.csv)
 
 design: build/char/tt.csv $(SPREAD_CORNERS:%=build/char/%.csv)
 	$(PYTHON) -m fleet_biquad.design build/char/tt.csv --output design/filter.spice
@@ -118,7 +121,7 @@ junctions:
 typical: layout
 	signoff sim signoff/filter.toml $(BENCHES) --corner tt
 
-test: packages
+test: packages tables
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; exit 1; fi; exit $$status
 

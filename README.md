@@ -131,6 +131,7 @@ make check
 | target | what it does |
 |---|---|
 | `make char CORNER=NAME` | characterises the unit transconductor and the blocks around it at one locked corner into `build/char/NAME.csv` |
+| `make tables` | the characterisation at every corner that `runs/` read, whose contents the records' digests cover; `make check` makes it first |
 | `make design` | reads `build/char/tt.csv` and writes `design/filter.spice` with the estimated wiring |
 | `make layout` | `make design` and `make buffer`, then draws and extracts the core, reruns the design with the extracted wiring of nodes 1 and 2, and draws and extracts again; CI checks that it reproduces the committed `design/filter.spice` |
 | `make buffer` | draws the pair of output buffers into `build/buffer/buffers.gds` for `signoff/buffer.toml` |
