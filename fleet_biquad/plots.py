@@ -12,7 +12,7 @@ from matplotlib import pyplot  # noqa: E402
 
 from . import measure  # noqa: E402
 from .benches.ac import ALIAS, CODES, STOP, TARGET  # noqa: E402
-from .benches.wake import ENABLE  # noqa: E402
+from .benches.wake import DISABLE, ENABLES, read_raw  # noqa: E402
 from .benches.wake import STOP as WAKE_STOP  # noqa: E402
 from .ngspice import OutputError, read_table  # noqa: E402
 
@@ -93,15 +93,16 @@ def noise_plot(spec, output):
 def wake_plot(spec, output):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
-        table = read_table(spec / "wake" / corner / "wake.txt", scale_end=WAKE_STOP)
+        table = read_raw(spec / "wake" / corner / "wake_design.raw", scale_end=WAKE_STOP)
         time = 1e9 * table["time"]
         colour = f"C{index}"
         axes.plot(time, table["v(outp)"] - table["v(outn)"], lw=0.6, color=colour, label=f"{corner}, differential")
         axes.plot(time, (table["v(outp)"] + table["v(outn)"]) / 2, lw=0.8, ls="--", color=colour, label=f"{corner}, common mode")
-    axes.axvline(1e9 * ENABLE, color="grey", lw=0.8, ls=":")
+    for edge in (*ENABLES, DISABLE):
+        axes.axvline(1e9 * edge, color="grey", lw=0.8, ls=":")
     axes.set_xlim(0, 1e9 * WAKE_STOP)
     axes.set_ylabel("output (V)")
-    axes.set_title("wake-up from power-down, 20 MHz tone at 300 mVppd", fontsize=9)
+    axes.set_title("wake, power-down and wake again, 20 MHz tone at 300 mVppd", fontsize=9)
     finish(figure, (axes,), output, xlabel="time (ns)")
 
 

@@ -13,30 +13,31 @@ fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Bu
 
 ## Results
 
-The figures below come from CI's `signoff run signoff/filter.toml` and `signoff run signoff/biquad.toml` on the tree as committed, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted (capacitance only, Magic's netlist less the MIM overlap described under Layout) and the bias, first-order cell and buffers as schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. Both configurations end in SIGNOFF PASS. `doc/datasheet.rst` gives every row at every corner with its margin (`make datasheet`), and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`, run on an earlier tree).
+The figures below come from CI's `signoff run` of `signoff/filter.toml`, `signoff/biquad.toml` and `signoff/buffer.toml` on this tree, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted (capacitance only, Magic's netlist less the MIM overlap described under Layout) and the bias, first-order cell and buffers as schematics with estimated wire loads; the buffer pair's own configuration takes its drawn layout through DRC and LVS. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. `signoff/biquad.toml` ends in SIGNOFF PASS; `signoff/filter.toml` and `signoff/buffer.toml` end in SIGNOFF OPEN, with only rows of `signoff/pending` failing. CI's whole run on a clean clone took 23 min 40 s. `doc/datasheet.rst` gives every row at every corner with its margin (`make datasheet`), and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`, run on an earlier tree).
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| f-3dB after trim (best of 8 codes) | 94 to 106 MHz | 95.87 MHz | tt at 85 C | ac |
-| Butterworth deviation, DC to f-3dB | at most 0.8 dB | 0.247 dB | ff_1v89_85 at 85 C | ac |
-| f-3dB at the design code, tt | 94 to 106 MHz | 96.46 MHz | tt | ac |
-| untrimmed f-3dB error (stretch) | -20 to 20 % | -9.6 % | ss_1v71_m40 | ac |
-| HD3, 300 mVppd at 20 MHz | at most -35 dBc | -43.63 dBc | ss_1v71_m40 | hd3 |
-| HD3 (stretch) | at most -40 dBc | -43.63 dBc | ss_1v71_m40 | hd3 |
-| output noise, 1 kHz to 200 MHz | at most 600 uVrms | 300 uVrms | ff_1v89_85 | noise |
-| active power | at most 9 mW | 6.78 mW | tt | hd3 |
-| power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.291 uA | ff_1v89_85 | standby |
-| wake-up to 2% amplitude and 20 mV common mode | at most 500 ns | 246 ns | ss_1v71_m40 | wake |
-| passband gain, pins to pins | -1 to 1 dB | 0.38 dB | ss_1v71_m40 | wake |
-| model f-3dB against the transistors, largest of 8 codes | at most 4 % | 0.81 % | ff_1v89_85 | model |
-| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 83.2 deg | ff_1v89_85 | cmfb |
-| core CMFB phase margin, extracted core alone | at least 45 deg | 75.2 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
-| integrating nodes after first reaching 0.6 V at wake, codes 0 and 7 | 0.6 to 1.6 V | 0.600 to 1.347 V | ff_1v89_85 | wake |
-| forward bias of any junction on those nodes and the on-state trim nodes | at most 0.1 V | 0.086 V | ss_1v71_m40 | wake |
-| output offset before trim, 3 sigma of 20 samples | reported | -9.95 to 13.73 mV | tt | offset |
-| supply rejection, 1 to 200 MHz, no mismatch | reported | 68.7 dB | ff_1v89_85 | psrr |
-| common-mode rejection, 1 to 200 MHz, no mismatch | reported | 84.7 dB | ff_1v89_85 | cmrr |
-| attenuation at 300 MHz, the first alias at 400 MS/s | reported | 28.7 dB | ss_1v71_m40 | ac |
+| f-3dB after trim (best of 8 codes) | 94 to 106 MHz | 97.32 MHz | tt at 85 C | ac |
+| Butterworth deviation, DC to f-3dB | at most 0.8 dB | 0.279 dB | ff_1v89_85 at 85 C | ac |
+| f-3dB at the design code, tt | 94 to 106 MHz | 97.36 MHz | tt | ac |
+| untrimmed f-3dB error (stretch) | -20 to 20 % | -8.7 % | ss_1v71_m40 | ac |
+| HD3, 300 mVppd at 20 MHz | at most -35 dBc | -43.99 dBc | ss_1v71_m40 | hd3 |
+| HD3 (stretch) | at most -40 dBc | -43.99 dBc | ss_1v71_m40 | hd3 |
+| output noise, 1 kHz to 200 MHz | at most 600 uVrms | 302 uVrms | ff_1v89_85 | noise |
+| active power | at most 9 mW | 6.74 mW | tt | hd3 |
+| power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.108 uA | ff_1v89_85 | standby |
+| wake-up to 2% amplitude and 20 mV common mode, worst of both wakes at codes 0, 3 and 7 | at most 500 ns | 266.0 ns | ss_1v71_m40 | wake |
+| passband gain, pins to pins | -1 to 1 dB | 0.31 dB | ss_1v71_m40 | wake |
+| model f-3dB against the transistors, largest of 8 codes | at most 4 % | 1.52 % | ff_1v89_85 | model |
+| CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 64.7 deg | ff_1v89_85 | cmfb |
+| core CMFB phase margin, extracted core alone | at least 45 deg | 62.5 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
+| integrating nodes after first reaching 0.6 V at wake, codes 0, 3 and 7 | 0.6 to 1.6 V | 0.593 to 1.418 V, missed (pending) | ff_1v89_85 | wake |
+| forward bias of any junction on those nodes, the trim switch nodes and the unit source nodes | at most 0.1 V | 0.1003 V, missed (pending) | ff_1v89_85 | wake |
+| output offset before trim, 3 sigma of 20 samples | reported | -13.48 to 14.55 mV | tt | offset |
+| supply rejection, 1 to 200 MHz, no mismatch | reported | 65.1 dB | ff_1v89_85 | psrr |
+| common-mode rejection, 1 to 200 MHz, no mismatch | reported | 67.0 dB | ff_1v89_85 | cmrr |
+| attenuation at 300 MHz, the first alias at 400 MS/s | reported | 28.1 dB | ss_1v71_m40 | ac |
+| buffer sampled-value error at the end of the 1.2 ns track phase | at most 1 mV | 3.02 mV, missed (pending) | tt | buffer_settling (`signoff/buffer.toml`) |
 
 The three start-up rows and the psrr, cmrr and alias rows are the project's own, in `signoff/filter.toml`; the others are the specification's. The start-up window opens when a node first reaches 0.6 V after enable, so a node that never falls back reads 0.600 V.
 
