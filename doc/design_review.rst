@@ -256,7 +256,8 @@ waveforms at the three corners.
      - An entry in steps from the bias block: trim switch nodes held first, tails and loads ramped down together
        with the CMFB active, then a bounded discharge; the off bits released before the nodes rise at wake.
      - The wake bench's burst (wake, operation, power-down, wake again) at every corner and codes 0, 3 and 7, rows
-       ``startup_node_low``, ``startup_node_high`` and ``startup_forward_bias``.
+       ``startup_node_low``, ``startup_node_high`` and ``startup_forward_bias``. Two rows still miss at ff_1v89_85
+       and stand in ``signoff/pending``, with the entry's length (entry_duration).
    * - R31
      - PSRR and CMRR were published from runs with no mismatch; with 20 mismatch samples the worst are 44.5 and
        55.0 dB, and no row states VDD to output common mode.
