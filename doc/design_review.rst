@@ -296,3 +296,9 @@ waveforms at the three corners.
      - ``make model`` and ``make sweeps`` depend on the extracted core, the digests cover it and the tables,
        ``make model`` prints its table before the verdict, and ``make design`` computes the spread.
      - ``tests/test_sweeps.py``; the crossings rerun stands as crossings_rerun in ``signoff/pending``.
+   * - R37
+     - The trim code was held once per part, and the untrimmed error, power-down current and forward bias were
+       given for one temperature, code or power-down length.
+     - low
+     - Each figure names its condition.
+     - ``make datasheet``, ``signoff/pending``.

@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .benches.ac import TARGET
+
 CORNERS = ("tt", "ss_1v71_m40", "ff_1v89_85")
 TEMPERATURES = (-40, 27, 85)
 
@@ -166,6 +168,7 @@ def drift(cutoffs, corner, code):
 
 def drift_table(path, code):
     cutoffs = trim_codes(path)
+    ends = f"{', '.join(map(str, TEMPERATURES[:-1]))} and {TEMPERATURES[-1]}"
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -175,11 +178,20 @@ def drift_table(path, code):
         f"     - Drift at code {code} (%/C)",
         f"     - Span of one code at code {code} (C)",
         "     - Span of one code, least over the codes (C)",
+        f"     - Error from {TARGET / 1e6:g} MHz at code {code} at {ends} C (%)",
     ]
     for corner in CORNERS:
         per_degree, percent, span = drift(cutoffs, corner, code)
         least = min(drift(cutoffs, corner, other)[2] for other in range(len(cutoffs[corner, TEMPERATURES[0]])))
-        lines += [f"   * - {corner}", f"     - {per_degree:.3f}", f"     - {percent:.3f}", f"     - {span:.0f}", f"     - {least:.0f}"]
+        errors = ", ".join(f"{100 * (cutoffs[corner, temperature][code] * 1e6 / TARGET - 1):.1f}" for temperature in TEMPERATURES)
+        lines += [
+            f"   * - {corner}",
+            f"     - {per_degree:.3f}",
+            f"     - {percent:.3f}",
+            f"     - {span:.0f}",
+            f"     - {least:.0f}",
+            f"     - {errors}",
+        ]
     return "\n".join(lines) + "\n"
 
 

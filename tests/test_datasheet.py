@@ -79,3 +79,10 @@ def test_the_drift_table_has_a_line_for_each_corner(tmp_path):
     write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
     text = drift_table(tmp_path / "trim.csv", 3)
     assert all(f"* - {corner}" in text for corner in ("tt", "ss_1v71_m40", "ff_1v89_85"))
+
+
+def test_the_drift_table_gives_the_error_at_the_code_at_each_temperature(tmp_path):
+    write_trim_codes(tmp_path / "trim.csv", 140.0, 125.0, 115.0)
+    text = drift_table(tmp_path / "trim.csv", 3)
+    assert "Error from 100 MHz at code 3 at -40, 27 and 85 C (%)" in text
+    assert text.count("     - 11.1, -0.8, -8.7\n") == 3

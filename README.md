@@ -1,6 +1,6 @@
 # fleet-biquad
 
-fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 97.4 MHz at the design code 3.
+fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Butterworth cutoff, on SKY130 with 1.8 V devices. It sits in the receive path of a network PHY, ahead of a 400 MS/s ADC, and powers down between bursts. A normal biquad with its damping shared by both integrators is followed by a first-order cell. Every transconductor is a whole number of one unit transconductor, and the integrating capacitors are predistorted analytically for each integrator's tau1 (finite A0) and tau2 (second pole), following "Gm/C Filtering", sections 3.3, 4.3 and 8.1. A 3-bit capacitor trim on every integrating node takes up process and temperature. Its code is the best one at the die's present temperature and is chosen again as the temperature moves, since a code held from its best at 27 C leaves the 94 to 106 MHz window at -40 C and at 85 C at every locked corner (`runs/trim_code_corner.csv`). Its range is centred on the spread of the unit's Gm over MIM capacitance between the slow corner at 85 C and the fast corner at -40 C, so the typical corner sits near 97.4 MHz at the design code 3.
 
 ```
            +------------------------------- biquad ---------------------------------+  first_order
@@ -13,33 +13,35 @@ fleet-biquad is a hard-macro, third-order Gm-C low-pass filter with a 100 MHz Bu
 
 ## Results
 
-The figures below come from CI's `signoff run` of `signoff/filter.toml`, `signoff/biquad.toml` and `signoff/buffer.toml` on this tree, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted (capacitance only, Magic's netlist less the MIM overlap described under Layout) and the bias, first-order cell and buffers as schematics with estimated wire loads; the buffer pair's own configuration takes its drawn layout through DRC and LVS. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. `signoff/biquad.toml` ends in SIGNOFF PASS; `signoff/filter.toml` and `signoff/buffer.toml` end in SIGNOFF OPEN, with only rows of `signoff/pending` failing. CI's whole run on a clean clone took 23 min 40 s. `doc/datasheet.rst` gives every row at every corner with its margin (`make datasheet`), and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`, run on an earlier tree).
+The figures below, but for the untrimmed row, come from CI's `signoff run` of `signoff/filter.toml`, `signoff/biquad.toml` and `signoff/buffer.toml` on this tree, after `make layout`: the whole filter in ngspice with the biquad core drawn and extracted (capacitance only, Magic's netlist less the MIM overlap described under Layout) and the bias, first-order cell and buffers as schematics with estimated wire loads; the buffer pair's own configuration takes its drawn layout through DRC and LVS. The corners are tt (1.8 V, 27 C), ss_1v71_m40 (ss, 1.71 V, -40 C, res and cap high) and ff_1v89_85 (ff, 1.89 V, 85 C, res and cap low), and the ac rows run each corner at -40, 27 and 85 C. `signoff/biquad.toml` ends in SIGNOFF PASS; `signoff/filter.toml` and `signoff/buffer.toml` end in SIGNOFF OPEN, with only rows of `signoff/pending` failing. CI's whole run on a clean clone took 23 min 40 s. `doc/datasheet.rst` gives every row at every corner with its margin (`make datasheet`), and `doc/design_notes.rst` the runs at the specification's other crossings (`make crossings`, run on an earlier tree).
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | f-3dB after trim (best of 8 codes) | 94 to 106 MHz | 97.32 MHz | tt at 85 C | ac |
 | Butterworth deviation, DC to f-3dB | at most 0.8 dB | 0.279 dB | ff_1v89_85 at 85 C | ac |
 | f-3dB at the design code, tt | 94 to 106 MHz | 97.36 MHz | tt | ac |
-| untrimmed f-3dB error (stretch) | -20 to 20 % | -8.7 % | ss_1v71_m40 | ac |
+| untrimmed f-3dB error at the design code (stretch) | -20 to 20 % | -24.6 % and 32.1 %, missed | ss_1v71_m40 at 85 C, ff_1v89_85 at -40 C | ac (`runs/trim_code_corner.csv`) |
 | HD3, 300 mVppd at 20 MHz | at most -35 dBc | -43.99 dBc | ss_1v71_m40 | hd3 |
 | HD3 (stretch) | at most -40 dBc | -43.99 dBc | ss_1v71_m40 | hd3 |
 | output noise, 1 kHz to 200 MHz | at most 600 uVrms | 302 uVrms | ff_1v89_85 | noise |
 | active power | at most 9 mW | 6.74 mW | tt | hd3 |
-| power-down current, VDD and IREF pins, clock running | at most 2 uA | 0.108 uA | ff_1v89_85 | standby |
+| power-down current, VDD and IREF pins, clock running, design code 3 (lower codes draw more) | at most 2 uA | 0.108 uA | ff_1v89_85 | standby |
 | wake-up to 2% amplitude and 20 mV common mode, worst of both wakes at codes 0, 3 and 7 | at most 500 ns | 266.0 ns | ss_1v71_m40 | wake |
 | passband gain, pins to pins | -1 to 1 dB | 0.31 dB | ss_1v71_m40 | wake |
 | model f-3dB against the transistors, largest of 8 codes | at most 4 % | 1.52 % | ff_1v89_85 | model |
 | CMFB phase margin, every node at codes 0 and 7 | at least 45 deg | 64.7 deg | ff_1v89_85 | cmfb |
 | core CMFB phase margin, extracted core alone | at least 45 deg | 62.5 deg | ff_1v89_85 | core_cmfb (`signoff/biquad.toml`) |
 | integrating nodes after first reaching 0.6 V at wake, codes 0, 3 and 7 | 0.6 to 1.6 V | 0.593 to 1.418 V, missed (pending) | ff_1v89_85 | wake |
-| forward bias of any junction on those nodes, the trim switch nodes and the unit source nodes | at most 0.1 V | 0.1003 V, missed (pending) | ff_1v89_85 | wake |
+| forward bias of any junction on those nodes, the trim switch nodes and the unit source nodes, after EN low for 450 ns | at most 0.1 V | 0.1003 V, missed (pending) | ff_1v89_85 | wake |
 | output offset before trim, 3 sigma of 20 samples | reported | -13.48 to 14.55 mV | tt | offset |
 | supply rejection, 1 to 200 MHz, no mismatch | reported | 65.1 dB | ff_1v89_85 | psrr |
 | common-mode rejection, 1 to 200 MHz, no mismatch | reported | 67.0 dB | ff_1v89_85 | cmrr |
 | attenuation at 300 MHz, the first alias at 400 MS/s | reported | 28.1 dB | ss_1v71_m40 | ac |
 | buffer sampled-value error at the end of the 1.2 ns track phase | at most 1 mV | 3.02 mV, missed (pending) | tt | buffer_settling (`signoff/buffer.toml`) |
 
-The three start-up rows and the psrr, cmrr and alias rows are the project's own, in `signoff/filter.toml`; the others are the specification's. The start-up window opens when a node first reaches 0.6 V after enable, so a node that never falls back reads 0.600 V.
+The three start-up rows and the psrr, cmrr and alias rows are the project's own, in `signoff/filter.toml`; the others are the specification's. The start-up window opens when a node first reaches 0.6 V after enable, so a node that never falls back reads 0.600 V. The forward-bias figure is for a power-down that outlasts the entry's discharge of the integrating nodes, as the wake bench's 450 ns does at every locked corner. A wake that comes before that discharge ends forward-biases the off bits' trim switch junctions far beyond 0.1 V at every locked corner and fails the row; no bench takes that case yet, so no figure is given for it.
+
+Sign-off judges the untrimmed error at each corner's own temperature only, where it reads -2.6 % at tt, -8.7 % at ss_1v71_m40 and 6.8 % at ff_1v89_85. At the design code over -40, 27 and 85 C the trim record reads 9.3, -2.6 and -10.5 % at tt, -8.7, -18.2 and -24.6 % at ss_1v71_m40, and 32.1, 16.8 and 6.8 % at ff_1v89_85, so the stretch row is missed at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C. A stretch row gates nothing.
 
 The model (`fleet_biquad/model.py`, fitted in `fleet_biquad/fit.py`) takes the unit's Gm, output conductance and second pole, the node and input capacitances, the trim switch resistance and the buffer's gain and pole from the characterisation at the same corner, and the node and trim wiring from the extracted core; it never reads the whole filter's response. `make model CORNER=X` prints its f-3dB and Butterworth deviation at every code against the transistors.
 
@@ -47,7 +49,7 @@ The long jobs are recorded in `runs/` by `make sweeps` (50 min 20 s with `JOBS=5
 
 | record | content | result |
 |---|---|---|
-| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 97.32 to 101.79 MHz; codes 0 and 7 are used at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C |
+| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 97.32 to 101.79 MHz; codes 0 and 7 are used at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C; -24.6 to 32.1 % untrimmed |
 | `runs/cutoff_monte_carlo.csv` | model Monte Carlo at tt, 2000 samples, seed 1, process and mismatch from the kit, each unit's Gm, output conductance and tau2 and the bias lines' shift from 20-sample runs | 76.05% within 94 to 106 MHz untrimmed, 100% trimmed; mismatch sigma 2.00 MHz in the model against 1.52 MHz from 20 transistor samples (95% interval 1.15 to 2.21 MHz) |
 | `runs/cutoff_temperature_ends.csv` | model Monte Carlo of mismatch at each locked corner's -40 and 85 C, 2000 samples a corner | 100% trimmed within 94 to 106 MHz at all six ends (94.47 to 105.54 MHz); no bias sample left its loads off |
 | `runs/hd3_amplitude.csv` | HD3 from 50 to 600 mVppd at 20 MHz, each corner | -35 dBc at 0.487, 0.448 and 0.515 Vppd at tt, ss_1v71_m40 and ff_1v89_85 |
@@ -55,7 +57,7 @@ The long jobs are recorded in `runs/` by `make sweeps` (50 min 20 s with `JOBS=5
 
 The model's mismatch sigma lies inside the 95% chi-squared interval of the transistors', which `tests/test_sweeps.py` checks. Most of it comes from the bias lines (1.95 MHz of the 2.00 MHz).
 
-What is not met or not built stands in `signoff/pending`, which CI prints, each row with its best figure. Not met: node 2's wiring on the drawn core (174.8 fF against a required value below 50 fF), the buffer's sampled-value error (2.97 to 3.02 mV against 1 mV), active power against the 6.3 mW target (6.74 mW at tt), two start-up rows at ff_1v89_85 (node 3 at 0.593 V against 0.6 V, a forward bias of 0.1003 V against 0.1 V) and the CMFB pairs' headroom at ss_1v71_m40. Not built: the first-order cell's and the bias block's layout, the assembled macro with its LEF and configuration, the psrr and cmrr rows over mismatch, and the datasheet's macro items.
+What is not met or not built stands in `signoff/pending`, which CI prints, each row with its best figure. Not met: node 2's wiring on the drawn core (174.8 fF against a required value below 50 fF), the buffer's sampled-value error (2.97 to 3.02 mV against 1 mV), active power against the 6.3 mW target (6.74 mW at tt), two start-up rows (node 3 at 0.593 V against 0.6 V at ff_1v89_85, and a forward bias of 0.1003 V against 0.1 V at ff_1v89_85 after a 450 ns power-down and far beyond 0.1 V at every locked corner after a wake that interrupts the entry), the CMFB pairs' headroom at ss_1v71_m40 and the untrimmed stretch row at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C. Not built: the first-order cell's and the bias block's layout, the assembled macro with its LEF and configuration, the psrr and cmrr rows over mismatch, and the datasheet's macro items.
 
 ## Ports
 
