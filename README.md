@@ -49,7 +49,7 @@ The long jobs are recorded in `runs/` by `make sweeps` (50 min 20 s with `JOBS=5
 
 | record | content | result |
 |---|---|---|
-| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 97.32 to 101.79 MHz; codes 0 and 7 are used at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C; -24.6 to 32.1 % untrimmed |
+| `runs/trim_code_corner.csv` | f-3dB at every code, each corner at -40, 27 and 85 C | trimmed 97.32 to 101.79 MHz; codes 0 and 7 are used at ss_1v71_m40 at 85 C and ff_1v89_85 at -40 C |
 | `runs/cutoff_monte_carlo.csv` | model Monte Carlo at tt, 2000 samples, seed 1, process and mismatch from the kit, each unit's Gm, output conductance and tau2 and the bias lines' shift from 20-sample runs | 76.05% within 94 to 106 MHz untrimmed, 100% trimmed; mismatch sigma 2.00 MHz in the model against 1.52 MHz from 20 transistor samples (95% interval 1.15 to 2.21 MHz) |
 | `runs/cutoff_temperature_ends.csv` | model Monte Carlo of mismatch at each locked corner's -40 and 85 C, 2000 samples a corner | 100% trimmed within 94 to 106 MHz at all six ends (94.47 to 105.54 MHz); no bias sample left its loads off |
 | `runs/hd3_amplitude.csv` | HD3 from 50 to 600 mVppd at 20 MHz, each corner | -35 dBc at 0.487, 0.448 and 0.515 Vppd at tt, ss_1v71_m40 and ff_1v89_85 |
